@@ -9,6 +9,7 @@ include Makefile.rtl
 include Makefile.logic
 include Makefile.model
 include Makefile.blocks
+include Makefile.layout
 
 calibrate: all
 	signoff sim signoff/ninring.toml calibration --corner tt_27C_1v80
