@@ -3,16 +3,16 @@
 ninring is a self-calibrating 480 MHz ring VCO for the system-clock PLL of a SKY130 microcontroller. The ring has three pseudodifferential delay cells, and a 4-bit binary-weighted MIM bank on every ring node sets its coarse band. At every reset a successive-approximation search counts prescaled ring edges against the 40 MHz reference and picks the band, while a clamp holds the control voltage at one third of the supply. When the search raises done it releases the clamp, so the PLL starts near mid-scale at any corner.
 
 ```
-                 vctrl ◄──────────────────────────────────────────┐
-                   │                                              │
-   en ──► ┌────────┴────────────────┐ p3/n3 ┌───────┐ clk_out ┌───┴────┐
-          │ ninring_ring            ├──────►│ d2s   ├────┬───►│ clamp  │
-          │ 3 delay cells, 6 banks  │       └───────┘    │    │ vdd/3  │
-          └────────▲────────────────┘                    ▼    └───▲────┘
-                   │ b[3:0]                         ┌─────────┐   │ cal
-                   │                                │ TSPC ÷4 │   │
-  ref ──► ┌────────┴────────────────────────┐       └────┬────┘   │
-rst_n ──► │ ninring_search (SAR, 78 cycles) │◄───────────┘ clk_div4
+                  vctrl ◄──────────────────────────────────────────┐
+                    │                                              │
+   en ──► ┌─────────┴──────────────┐ p3/n3 ┌───────┐               │
+          │ ninring_ring           ├──────►│ d2s   ├──┬──► clk_out │
+          │ 3 delay cells, 6 banks │       └───────┘  │            │
+          └─────────▲──────────────┘             ┌────▼────┐   ┌───┴────┐
+                    │ b[3:0]                     │ TSPC ÷4 │   │ clamp  │
+                    │                            └────┬────┘   │ vdd/3  │
+  ref ──► ┌─────────┴───────────────────────┐         │        └───▲────┘
+rst_n ──► │ ninring_search (SAR, 78 cycles) │◄────────┴─► clk_div4 │ cal
    en ──► │                                 ├──────────────────────┘
           └──────┬────────────┬─────────────┘
                  ▼ done       ▼ fail
@@ -80,7 +80,7 @@ output, and a lower vctrl lets more through.
 
 The sign-off tool `signoff` is required. It runs every bench at every corner of the specification and judges each figure against the specification's limits. Only its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that items listed in signoff/pending are still unmet.
 
-Also required: ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, GNU make, g++ and tclsh, and the sky130A kit in `$PDK_ROOT`.
+Also required: ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, OpenVAF, Magic, netgen and KLayout, GNU make, g++ and tclsh, and the sky130A kit in `$PDK_ROOT`. Magic draws the core and, with netgen and KLayout, is what the sign-off uses for its DRC, LVS and extraction.
 
 Two commands do all the set-up on a fresh machine:
 
