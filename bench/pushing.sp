@@ -1,13 +1,13 @@
 ninring frequency pushing, control held at 0.6 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../spice/delay_cell.spice
-.include ../spice/cap_bank.spice
-.include ../spice/d2s.spice
-.include ../spice/prescaler.spice
-.include ../spice/clamp.spice
-.include ../spice/ring.spice
-.include ../spice/vco.spice
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+.include "$ROOT/spice/delay_cell.spice"
+.include "$ROOT/spice/cap_bank.spice"
+.include "$ROOT/spice/d2s.spice"
+.include "$ROOT/spice/prescaler.spice"
+.include "$ROOT/spice/clamp.spice"
+.include "$ROOT/spice/ring.spice"
+.include "$ROOT/spice/vco.spice"
 
 .param vdd=1.8
 .param step=0

@@ -1,6 +1,6 @@
 ninring start-up at band 8 with the control at a third of the supply
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/spice/delay_cell.spice"
 .include "$ROOT/spice/cap_bank.spice"
 .include "$ROOT/spice/d2s.spice"

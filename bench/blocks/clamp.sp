@@ -1,6 +1,6 @@
 ninring_clamp: settling into the loop filter, final value, divider power and the step at release
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include ../../spice/clamp.spice
 .temp 27
 
@@ -23,7 +23,8 @@ cwire vctrl 0 5f
 
 .control
 set num_threads=1
-save v(cal) v(vctrl) v(vdd) i(vclamp)
+save v(cal) v(vctrl) v(vdd) i(vclamp) v(xdut.top) v(xdut.bottom)
+save @m.xdut.xmn3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[gds]
 tran 0.5n 2.5u
 
 meas tran supply avg v(vdd) from=1u to=2u
@@ -55,7 +56,21 @@ meas tran late find v(vctrl) at=2.5u
 let release_step_mv = 1e3*(released - final)
 let drift_uv = 1e6*(late - released)
 
+* switch on-resistances, cal high and vctrl settled
+* The divider switches carry the divider current, so they are taken as drop over
+* current. The gate passes no current once settled and is taken from its conductance.
+let top_across = supply - v(xdut.top)
+meas tran top_drop avg top_across from=1.5u to=1.99u
+meas tran bottom_drop avg v(xdut.bottom) from=1.5u to=1.99u
+meas tran gate_n_conductance find @m.xdut.xmn3.msky130_fd_pr__nfet_01v8[gds] at=1.9u
+meas tran gate_p_conductance find @m.xdut.xmp3.msky130_fd_pr__pfet_01v8[gds] at=1.9u
+let top_switch_kohm = -1e-3*top_drop/current_on
+let bottom_switch_kohm = -1e-3*bottom_drop/current_on
+let gate_kohm = 1e-3/(gate_n_conductance + gate_p_conductance)
+let gate_p_share_pct = 100*gate_p_conductance/(gate_n_conductance + gate_p_conductance)
+
 print final settle_us final_error_pct
 print divider_power_mw divider_off_power_nw release_step_mv drift_uv
+print top_switch_kohm bottom_switch_kohm gate_kohm gate_p_share_pct
 .endc
 .end

@@ -1,6 +1,6 @@
 ninring_d2s: duty cycle and power on a three-stage drive, with phase skew and the ends of the ring's range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include ../../spice/d2s.spice
 .include ../../spice/prescaler.spice
 .temp 27
