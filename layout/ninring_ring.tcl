@@ -1,4 +1,4 @@
-# device sizes: model, finger width, length, fingers (spice/delay_cell.spice, spice/ring.spice)
+# device sizes: model, finger width, length, fingers
 set inverter_n  {nfet_01v8 1.225 0.15 2}
 set inverter_p  {pfet_01v8 2.45  0.15 2}
 set coupling_n  {nfet_01v8 2.375 0.15 2}
@@ -8,7 +8,7 @@ set start_p     {pfet_01v8 2.45  0.15 4}
 set enable_n    {nfet_01v8 0.42  0.15 1}
 set enable_p    {pfet_01v8 0.84  0.15 1}
 
-# bank (spice/cap_bank.spice): switch widths per bit, one finger per unit of weight
+# bank: switch widths per bit, drawn as one finger per unit of weight
 set switch_w    {0.91 1.83 3.66 7.31}
 set unit_cap    2.97
 set load_cap    18.0
@@ -209,27 +209,36 @@ proc mos {name size x rail_y facing} {
     set centre [lindex $near [expr {([llength $near] - 1) / 2}]]
     return [list near [list $centre $near_y] far [list $far $far_y] \
                  gate_near [list $gate_x [expr {$y + $facing * $gate_dy}]] \
-                 gate_far [list $gate_x [expr {$y - $facing * $gate_dy}]] \
-                 span [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]] \
-                 edge [expr {$rail_y + $facing * $height}]]
+                 gate_far [list $gate_x [expr {$y - $facing * $gate_dy}]]]
 }
 
 proc track_y {net} { expr {$::channel_y + $::track_pitch * [lsearch $::tracks $net]} }
+proc bit_y {bit} { expr {$::s_rail + 1.1 + $bit * $::track_pitch} }
 
-# connect one device: nets of the near strap, gate and far strap; a net that is not a track is
-# the rail, or is left to the caller when empty
-proc hook {pads near gate far rail_y} {
+# connect one device: nets of its near strap, gate and far strap
+# A net on the row's rail drops to the rail, a track net to its track, and any other net is left
+# to the caller. The far strap reaches a track in metal3, over the near strap.
+proc hook {pads near gate far rail rail_y} {
     lassign [dict get $pads near] x y
     if {$near in $::tracks} { drop $x $y [track_y $near] }
     if {$gate in $::tracks} {
         lassign [dict get $pads gate_near] x y
         drop $x $y [track_y $gate]
-    } elseif {$gate ne ""} {
+    } elseif {$gate eq $rail} {
         lassign [dict get $pads gate_far] x y
         drop $x $y $rail_y
     }
     lassign [dict get $pads far] xs y
-    if {$far ne ""} { foreach x $xs { drop $x $y $rail_y } }
+    if {$far eq $rail} {
+        foreach x $xs { drop $x $y $rail_y }
+    } elseif {$far in $::tracks} {
+        set x [lindex $xs 0]
+        set track [track_y $far]
+        rect metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $track
+        via2 $x $y
+        via2 $x $track
+        via1 $x $track
+    }
 }
 
 # mim capacitor placed by the centre of its plate
@@ -240,51 +249,60 @@ proc mim {name size x y} {
     place $def $name [expr {$x + 0.73}] $y
 }
 
-# one half cell: an inverter, its coupling and tuning branch, load capacitor, start device
-# and bank; out is the half's own output, in its input, other the opposite output, input the
-# opposite input
-proc half {cell out in other input gate_n gate_p} {
-    global inverter_n inverter_p coupling_n tuning_p start_n start_p
-    set tag ${cell}_$out
-
-    # transistor columns
-    set c1 [expr {0.6 + [column_width $inverter_n $inverter_p] / 2.0}]
-    set c2 [expr {$c1 + [column_width $inverter_n $inverter_p] / 2.0 + 0.6 + [column_width $tuning_p $coupling_n] / 2.0}]
-    set c3 [expr {$c2 + [column_width $tuning_p $coupling_n] / 2.0 + 0.6 + [column_width $start_n $start_p] / 2.0}]
-    set ::reach [expr {$c3 + [column_width $start_n $start_p] / 2.0 + 0.5}]
-
-    set n1 [mos xmn_$tag $inverter_n $c1 0 1]
-    set p1 [mos xmp_$tag $inverter_p $c1 $::p_rail -1]
-    set n2 [mos xmc_$tag $coupling_n $c2 0 1]
-    set p2 [mos xmt_$tag $tuning_p $c2 $::p_rail -1]
-    set n3 [mos xsn_$tag $start_n $c3 0 1]
-    set p3 [mos xsp_$tag $start_p $c3 $::p_rail -1]
-
-    hook $n1 $out $in vss 0
-    hook $p1 $out $in vdd $::p_rail
-    hook $n2 "" $other vss 0
-    hook $p2 $input vctrl "" $::p_rail
-    hook $n3 $out $gate_n vss 0
-    hook $p3 $out $gate_p vdd $::p_rail
+# one half cell, its transistors in columns from the cell axis outward, then its load
+# capacitor and bank
+# Each column holds an nfet and a pfet as {size near gate far}. The inverter column drives the
+# output, and the branch column's coupling drain and tuning drain (net load) meet the load
+# capacitor's bottom plate.
+proc half {tag columns} {
+    set x 0.6
+    foreach column $columns {
+        lassign $column kind n p
+        set width [column_width [lindex $n 0] [lindex $p 0]]
+        set centre [expr {$x + $width / 2.0}]
+        lassign $n size near gate far
+        set pads_n [mos x${kind}_n_$tag $size $centre 0 1]
+        hook $pads_n $near $gate $far vss 0
+        lassign $p size near gate far
+        set pads_p [mos x${kind}_p_$tag $size $centre $::p_rail -1]
+        hook $pads_p $near $gate $far vdd $::p_rail
+        dict set column_x $kind $centre
+        dict set pads $kind [list $pads_n $pads_p]
+        set x [expr {$x + $width + 0.6}]
+    }
+    set ::reach [expr {$x - 0.1}]
 
     # load capacitor, bottom plate down to the coupling and tuning drains
     set load_x 9.8
     set load_y [expr {$::p_rail + 0.5 + 1.0 + $::load_cap / 2.0 + 0.2}]
     mim xcl_$tag $::load_cap $load_x $load_y
     set plate_bottom [expr {$load_y - $::load_cap / 2.0 - 0.2}]
-    lassign [dict get $n2 near] x near_y
-    lassign [dict get $p2 far] xs far_y
-    rect metal3 [expr {$c2 - 0.25}] $near_y [expr {$c2 + 0.25}] [expr {$plate_bottom + 0.15}]
-    via2 $c2 $near_y
-    via2 $c2 $far_y
+    set x [dict get $column_x branch]
+    lassign [dict get $pads branch] pads_n pads_p
+    lassign [dict get $pads_n near] - near_y
+    lassign [dict get $pads_p far] - far_y
+    rect metal3 [expr {$x - 0.25}] $near_y [expr {$x + 0.25}] [expr {$plate_bottom + 0.15}]
+    via2 $x $near_y
+    via2 $x $far_y
 
     # output from the top plate down to the inverter drains
-    lassign [dict get $p1 near] x y
-    rect metal4 [expr {$c1 - 0.3}] $y [expr {$c1 + 0.3}] [expr {$load_y - $::load_cap / 2.0 + 1.0}]
-    via2 $c1 $y
-    via3 $c1 $y
+    set x [dict get $column_x inverter]
+    lassign [dict get $pads inverter] pads_n pads_p
+    lassign [dict get $pads_p near] - y
+    rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$load_y - $::load_cap / 2.0 + 1.0}]
+    via2 $x $y
+    via3 $x $y
 
     bank $tag [expr {$load_y + $::load_cap / 2.0}]
+}
+
+proc row_height {sizes} {
+    set height 0
+    foreach size $sizes {
+        lassign $size model w l nf
+        set height [expr {max($height, [lindex [part $model w $w l $l nf $nf guard 1 viagt 100 viagb 100] 2])}]
+    }
+    return $height
 }
 
 proc column_width {a b} {
@@ -347,21 +365,20 @@ proc bank {tag load_top} {
         set size [list nfet_01v8 $finger 0.15 $weight]
         lassign [part nfet_01v8 w $finger l 0.15 nf $weight guard 1 viagt 100 viagb 100] def width height
         set highest [expr {max($highest, $height)}]
-        lappend switches $bit $size [expr {$x + $width / 2.0}]
+        lappend switches $bit $size [expr {$x + $width / 2.0}] $height
         set x [expr {$x + $width + 0.6}]
     }
     set rail [expr {$top + $highest}]
     if {$::s_rail < $rail} { set ::s_rail $rail }
     set rail $::s_rail
     set spine {}
-    foreach {bit size x} $switches {
+    foreach {bit size x height} $switches {
         set pads [mos xs${bit}_$tag $size $x $rail -1]
-        hook $pads "" "" vss $rail
+        hook $pads "" "" vss vss $rail
         lassign [dict get $pads gate_far] gate_x gate_y
-        drop $gate_x $gate_y [expr {$rail + 1.1 + $bit * $::track_pitch}]
+        drop $gate_x $gate_y [bit_y $bit]
         lassign [dict get $pads near] sx sy
-        lassign [dict get $pads span] left
-        set foot [expr {$rail - [lindex [part nfet_01v8 w [lindex $size 1] l 0.15 nf [lindex $size 3] guard 1 viagt 100 viagb 100] 2] - 0.35}]
+        set foot [expr {$rail - $height - 0.35}]
         rect metal2 [expr {$sx - 0.13}] $foot [expr {$sx + 0.13}] $sy
         via1 $sx $foot
         dict set spine $bit [list $sx $foot]
@@ -395,7 +412,7 @@ proc bank {tag load_top} {
     }
 
     # dummy ring to the switch rail
-    set x [expr {[lindex $ux 0]}]
+    set x [lindex $ux 0]
     rect metal3 [expr {$x - 0.25}] [expr {[lindex $uy end] + $plate - 0.15}] [expr {$x + 0.25}] $rail
     via2 $x $rail
     via1 $x $rail
@@ -406,47 +423,56 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
+
 # A failed step must stop the build, since Magic would otherwise go on and write a partial GDS.
 if {[catch {
     load ninring_parts
     load ninring_ring
 
-    # rows
+    # three cells, last stage crossed into the first
+    set nodes {{n3 p3} {p1 n1} {p2 n2}}
+    set outputs {{n1 p1} {n2 p2} {n3 p3}}
+    set halves {}
+    foreach cell {1 2 3} {
+        lassign [lindex $nodes [expr {$cell - 1}]] inp inn
+        lassign [lindex $outputs [expr {$cell - 1}]] outn outp
+        foreach side {-1 1} out [list $outn $outp] other [list $outp $outn] in [list $inp $inn] input [list $inn $inp] {
+            set start [expr {$cell > 1 ? "off" : $side < 0 ? "pfet" : "nfet"}]
+            lappend halves $cell $side ${cell}_$out [list \
+                [list inverter [list $inverter_n $out $in vss] [list $inverter_p $out $in vdd]] \
+                [list branch [list $coupling_n load $other vss] [list $tuning_p $input vctrl load]] \
+                [list start [list $start_n $out [expr {$start eq "nfet" ? "en_b" : "vss"}] vss] \
+                            [list $start_p $out [expr {$start eq "pfet" ? "en" : "vdd"}] vdd]]]
+        }
+    }
+
+    # rows sized by their tallest device
+    set n_sizes [list $enable_n]
+    set p_sizes [list $enable_p]
+    foreach {cell side tag columns} $halves {
+        foreach column $columns {
+            lappend n_sizes [lindex $column 1 0]
+            lappend p_sizes [lindex $column 2 0]
+        }
+    }
+    set n_height [row_height $n_sizes]
+    set p_height [row_height $p_sizes]
     set channel_gap 0.9
-    set n_height 0
-    set p_height 0
-    foreach size [list $inverter_n $coupling_n $start_n $enable_n] {
-        lassign $size model w l nf
-        set n_height [expr {max($n_height, [lindex [part $model w $w l $l nf $nf guard 1 viagt 100 viagb 100] 2])}]
-    }
-    foreach size [list $inverter_p $tuning_p $start_p $enable_p] {
-        lassign $size model w l nf
-        set p_height [expr {max($p_height, [lindex [part $model w $w l $l nf $nf guard 1 viagt 100 viagb 100] 2])}]
-    }
     set channel_y [expr {$n_height + $channel_gap}]
     set p_rail [expr {$channel_y + $track_pitch * ([llength $tracks] - 1) + $channel_gap + $p_height}]
     set s_rail 0
-    load ninring_ring
 
     # enable inverter at the left end
     set axis 0.0
     set side 1
     set n0 [mos xmen_n $enable_n 2.0 0 1]
     set p0 [mos xmen_p $enable_p 2.0 $p_rail -1]
-    hook $n0 en_b en vss 0
-    hook $p0 en_b en vdd $p_rail
+    hook $n0 en_b en vss vss 0
+    hook $p0 en_b en vdd vdd $p_rail
 
-    # three cells, last stage crossed into the first
-    set nodes {{n3 p3} {p1 n1} {p2 n2}}
-    set outputs {{n1 p1} {n2 p2} {n3 p3}}
-    foreach cell {1 2 3} {
-        lassign [lindex $nodes [expr {$cell - 1}]] inp inn
-        lassign [lindex $outputs [expr {$cell - 1}]] outn outp
+    foreach {cell side tag columns} $halves {
         set axis [expr {$enable_width + (2 * $cell - 1) * $half_width}]
-        set side -1
-        half $cell $outn $inp $outp $inn vss [expr {$cell == 1 ? "en" : "vdd"}]
-        set side 1
-        half $cell $outp $inn $outn $inp [expr {$cell == 1 ? "en_b" : "vss"}] vdd
+        half $tag $columns
     }
 
     # rails, tracks and well across the row
@@ -469,7 +495,7 @@ if {[catch {
     }
     set b_tracks {}
     foreach bit {0 1 2 3} {
-        set y [expr {$s_rail + 1.1 + $bit * $track_pitch}]
+        set y [bit_y $bit]
         rect metal1 0 [expr {$y - 0.16}] $right [expr {$y + 0.16}]
         dict set b_tracks b$bit $y
     }
