@@ -24,9 +24,10 @@ set bank_core {
 
 # floorplan
 set half_width   30.45
-set enable_width 4.0
+set enable_width 5.0
 set track_pitch  1.0
-set tracks       {en_b p1 n1 p2 n2 p3 n3 vctrl en}
+set tracks       {vss en_b p1 n1 p2 n2 p3 n3 vctrl en vdd}
+set lane         {}
 set unit_pitch_x 6.05
 set unit_pitch_y 4.6
 
@@ -196,13 +197,16 @@ proc mos {name size x rail_y facing} {
         }
     }
 
-    # gate bars on both sides, joined beyond the last strip
-    set join_x [expr {$x + [lindex $xs end] + 0.115 + 0.17}]
+    # gate bars on both sides, joined beyond the outer strip
+    # The nfet joins on the outer side and the pfet on the inner side, so that the two gates of
+    # one column never drop on the same line.
+    set d $facing
+    set edge [lindex $xs end]
     foreach s {1 -1} {
-        rect metal1 [expr {$x + $pad_x1}] [expr {$y + $s * $pad_low}] [expr {$join_x + 0.4}] [expr {$y + $s * $pad_high}]
+        rect metal1 [expr {$x + $d * $pad_x1}] [expr {$y + $s * $pad_low}] [expr {$x + $d * ($edge + 0.685)}] [expr {$y + $s * $pad_high}]
     }
-    rect metal1 $join_x [expr {$y - $pad_high}] [expr {$join_x + 0.4}] [expr {$y + $pad_high}]
-    set gate_x [expr {$join_x + 0.2}]
+    rect metal1 [expr {$x + $d * ($edge + 0.285)}] [expr {$y - $pad_high}] [expr {$x + $d * ($edge + 0.685)}] [expr {$y + $pad_high}]
+    set gate_x [expr {$x + $d * ($edge + 0.485)}]
     set gate_dy [expr {($pad_low + $pad_high) / 2.0}]
     foreach s {1 -1} { via1 $gate_x [expr {$y + $s * $gate_dy}] }
 
@@ -212,7 +216,13 @@ proc mos {name size x rail_y facing} {
                  gate_far [list $gate_x [expr {$y - $facing * $gate_dy}]]]
 }
 
-proc track_y {net} { expr {$::channel_y + $::track_pitch * [lsearch $::tracks $net]} }
+# channel track of a net, empty when the net has none; a cell's own nets share one lane per cell
+proc track_y {net} {
+    if {[dict exists $::lane $net]} { set net [dict get $::lane $net] }
+    set index [lsearch $::tracks $net]
+    if {$index < 0} { return "" }
+    expr {$::channel_y + $::track_pitch * $index}
+}
 proc bit_y {bit} { expr {$::s_rail + 1.1 + $bit * $::track_pitch} }
 
 # connect one device: nets of its near strap, gate and far strap
@@ -220,20 +230,19 @@ proc bit_y {bit} { expr {$::s_rail + 1.1 + $bit * $::track_pitch} }
 # to the caller. The far strap reaches a track in metal3, over the near strap.
 proc hook {pads near gate far rail rail_y} {
     lassign [dict get $pads near] x y
-    if {$near in $::tracks} { drop $x $y [track_y $near] }
-    if {$gate in $::tracks} {
-        lassign [dict get $pads gate_near] x y
-        drop $x $y [track_y $gate]
-    } elseif {$gate eq $rail} {
+    if {[set track [track_y $near]] ne ""} { drop $x $y $track }
+    if {$gate eq $rail} {
         lassign [dict get $pads gate_far] x y
         drop $x $y $rail_y
+    } elseif {[set track [track_y $gate]] ne ""} {
+        lassign [dict get $pads gate_near] x y
+        drop $x $y $track
     }
     lassign [dict get $pads far] xs y
     if {$far eq $rail} {
         foreach x $xs { drop $x $y $rail_y }
-    } elseif {$far in $::tracks} {
+    } elseif {[set track [track_y $far]] ne ""} {
         set x [lindex $xs 0]
-        set track [track_y $far]
         rect metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $track
         via2 $x $y
         via2 $x $track
@@ -465,14 +474,21 @@ if {[catch {
     # enable inverter at the left end
     set axis 0.0
     set side 1
-    set n0 [mos xmen_n $enable_n 2.0 0 1]
-    set p0 [mos xmen_p $enable_p 2.0 $p_rail -1]
+    set n0 [mos xmen_n $enable_n 2.8 0 1]
+    set p0 [mos xmen_p $enable_p 2.8 $p_rail -1]
     hook $n0 en_b en vss vss 0
     hook $p0 en_b en vdd vdd $p_rail
 
     foreach {cell side tag columns} $halves {
         set axis [expr {$enable_width + (2 * $cell - 1) * $half_width}]
         half $tag $columns
+    }
+    set side 1
+    foreach {net name} $lane {
+        regexp {[0-9]} $net cell
+        set axis [expr {$enable_width + (2 * $cell - 1) * $half_width}]
+        set y [track_y $net]
+        rect metal1 [expr {-$reach}] [expr {$y - 0.16}] $reach [expr {$y + 0.16}]
     }
 
     # rails, tracks and well across the row
@@ -486,12 +502,14 @@ if {[catch {
     rect metal1 0 [expr {$s_rail - 0.38}] $right [expr {$s_rail + 0.5}]
     rect nwell 0 [expr {$p_rail - $p_height}] $right $p_rail
     foreach net $tracks {
+        if {$net in [dict values $lane]} { continue }
         set y [track_y $net]
-        if {$net in {en en_b}} {
-            rect metal1 0 [expr {$y - 0.16}] [expr {$enable_width + $half_width + $reach}] [expr {$y + 0.16}]
-        } else {
-            rect metal1 $track_left [expr {$y - 0.16}] $track_right [expr {$y + 0.16}]
+        switch -- $net {
+            en - en_b { set span [list 0 [expr {$enable_width + $half_width + $reach}]] }
+            vdd - vss { set span [list 0 $right] }
+            default { set span [list $track_left $track_right] }
         }
+        rect metal1 [lindex $span 0] [expr {$y - 0.16}] [lindex $span 1] [expr {$y + 0.16}]
     }
     set b_tracks {}
     foreach bit {0 1 2 3} {
@@ -502,7 +520,13 @@ if {[catch {
     foreach x [list 0.4 [expr {$right - 0.4}]] {
         rect metal2 [expr {$x - 0.13}] -0.1 [expr {$x + 0.13}] [expr {$s_rail + 0.1}]
         via1 $x 0
+        via1 $x [track_y vss]
         via1 $x $s_rail
+    }
+    foreach x [list 1.0 [expr {$right - 1.0}]] {
+        rect metal2 [expr {$x - 0.13}] [expr {[track_y vdd] - 0.2}] [expr {$x + 0.13}] [expr {$p_rail + 0.1}]
+        via1 $x [track_y vdd]
+        via1 $x $p_rail
     }
 
     # ports on metal
