@@ -34,7 +34,6 @@ set unit_pitch_y 4.6
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir/parts
 addpath $out_dir/parts
-random seed 1
 units internal
 
 # coordinates
@@ -483,8 +482,10 @@ if {[catch {
         set axis [expr {$enable_width + (2 * $cell - 1) * $half_width}]
         half $tag $columns
     }
+
+    # lanes of each cell's own nets
     set side 1
-    foreach {net name} $lane {
+    foreach net [dict keys $lane] {
         regexp {[0-9]} $net cell
         set axis [expr {$enable_width + (2 * $cell - 1) * $half_width}]
         set y [track_y $net]
