@@ -36,6 +36,12 @@ cw_clk clk_out 0 3f
 .control
 set num_threads=1
 save v(en) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
+save v(xring.xbank_p1.bot0) v(xring.xbank_p1.bot1) v(xring.xbank_p1.bot2)
+save v(xring.xbank_n1.bot0) v(xring.xbank_n1.bot1) v(xring.xbank_n1.bot2)
+save v(xring.xbank_p2.bot0) v(xring.xbank_p2.bot1) v(xring.xbank_p2.bot2)
+save v(xring.xbank_n2.bot0) v(xring.xbank_n2.bot1) v(xring.xbank_n2.bot2)
+save v(xring.xbank_p3.bot0) v(xring.xbank_p3.bot1) v(xring.xbank_p3.bot2)
+save v(xring.xbank_n3.bot0) v(xring.xbank_n3.bot1) v(xring.xbank_n3.bot2)
 tran 10p 42n
 
 let supply = @vdd[dc]
@@ -43,10 +49,14 @@ let threshold = supply/2
 let enable = -1
 meas tran enable when v(en)=$&threshold rise=1
 let until = 42n
+let settled_from = until - 20n
 let failures = 0
 
 * latest start of the three stages
+* A held swing under a quarter of the supply is no start, whatever its peak.
+let least_swing = supply/4
 let latest = 0
+let least_held = 1e30
 foreach stage 1 2 3
   let d = v(p$stage) - v(n$stage)
   let from = enable
@@ -55,14 +65,15 @@ foreach stage 1 2 3
   if start > latest
     let latest = start
   end
+  if held < least_held
+    let least_held = held
+  end
 end
 
-* phase from the start on, and over the last 20 ns alone
-* A later start leaves too few cycles of a slow corner to time, so the phase is
-* then taken over the last 20 ns.
+* phase from the start on, or over the last 20 ns where the start leaves less
 let phase_from = latest
-if phase_from > until - 20n
-  let phase_from = until - 20n
+if phase_from > settled_from
+  let phase_from = settled_from
 end
 let worst = 0
 let settled_worst = 0
@@ -75,7 +86,7 @@ foreach stage 1 2 3
   if departure > worst
     let worst = departure
   end
-  let from = until - 20n
+  let from = settled_from
   .include "$ROOT/bench/lib/phase_error.ngspice"
   let failures = failures + phase_failed
   if departure > settled_worst
@@ -83,11 +94,41 @@ foreach stage 1 2 3
   end
 end
 
+* ring node extremes over the last 20 ns
+let node_low = 1e30
+let node_high = -1e30
+foreach node p1 n1 p2 n2 p3 n3
+  meas tran lowest min v($node) from=$&settled_from to=$&until
+  meas tran highest max v($node) from=$&settled_from to=$&until
+  if lowest < node_low
+    let node_low = lowest
+  end
+  if highest > node_high
+    let node_high = highest
+  end
+end
+
+* lowest bottom plate of the off units, bits 0 to 2 at code 8
+let plate_low = 1e30
+foreach node p1 n1 p2 n2 p3 n3
+  foreach bit 0 1 2
+    meas tran plate min v(xring.xbank_{$node}.bot{$bit}) from=$&settled_from to=$&until
+    if plate < plate_low
+      let plate_low = plate
+    end
+  end
+end
+
 if failures = 0
   let start_ns = (latest - enable)*1e9
   let phase_error_deg = worst
   let settled_phase_deg = settled_worst
-  print start_ns phase_error_deg settled_phase_deg
+  let held_swing_v = least_held
+  let node_low_v = node_low
+  let node_high_v = node_high
+  let off_plate_low_v = plate_low
+  print start_ns phase_error_deg settled_phase_deg held_swing_v
+  print node_low_v node_high_v off_plate_low_v
 end
 .endc
 .end

@@ -69,6 +69,9 @@ near "n stuck low clear" $found stuck_failed 0 0
 set found [measure::values [simulate start_time]]
 near "start after the step" $found step_ns 5.2952 0.002
 near "settled swing" $found step_swing 1.0 0.001
+near "held swing of a unit sine" $found step_held 0.6366 0.002
+near "floor just under the held swing" $found below_ns 5.2952 0.002
+near "floor just over the held swing" $found above_ns 30.0 0
 near "start after a later dip" $found dip_ns 13.2952 0.002
 near "step clear" $found step_failed 0 0
 near "dip clear" $found dip_failed 0 0
@@ -76,6 +79,17 @@ near "dip at the end" $found late_ns 29.5 0.001
 near "dip at the end clear" $found late_failed 0 0
 refused "swing not a number" [simulate start_time_garbled] start_failed start
 refused "no swing vector" [simulate start_time_missing] start_failed start
+refused "no floor" [simulate start_time_no_floor] start_failed start
+refused "floor below zero" [simulate start_time_bad_floor] start_failed start
+
+# a full peak or a steady oscillation is no start when the held swing stays under the floor
+set found [measure::values [simulate start_time_floor]]
+near "steady 50 mV sine" $found small_ns 20.0 0
+near "held swing of the 50 mV sine" $found small_held 0.03183 0.0002
+near "skewed in-phase halves" $found skewed_ns 20.0 0
+near "skewed halves peak at full height" $found skewed_peak 1.79 0.01
+near "small clear" $found small_failed 0 0
+near "skewed clear" $found skewed_failed 0 0
 
 # swings that never settle into half cycles start at the end of the run
 set found [measure::values [simulate start_time_flat]]

@@ -21,6 +21,7 @@ let stop_ns = -1
 let stop_failed = -1
 let from = 0.5n
 let until = 20n
+let least_swing = 0.45
 
 tran 5p 20n
 let d = v(wave)

@@ -7,6 +7,7 @@ set num_threads=1
 tran 5p 20n
 let from = 0.5n
 let until = 20n
+let least_swing = 0.45
 .include "$ROOT/bench/lib/start_time.ngspice"
 print start_failed
 if start_failed = 0
