@@ -38,7 +38,7 @@ xdivload clk_div4 0 0 vdd_bench vdd_bench div_clock sky130_fd_sc_hd__clkbuf_1
 set num_threads=1
 save v(xvco.p3) v(xvco.n3)
 
-* eight periods after 30 ns, each run's result kept before the next run; the window holds them down to 70 MHz
+* eight periods after 30 ns, each figure copied out before the next run clears the plot
 alterparam step=-0.05
 reset
 tran 20p 150n
