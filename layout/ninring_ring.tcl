@@ -13,7 +13,11 @@ set switch_w    {0.91 1.83 3.66 7.31}
 set unit_cap    2.97
 set load_cap    18.0
 
-# common-centroid core, bottom row first; the digit is the bit of each unit
+# Magic counts metal4 over metal3 under a MIM top plate as capacitance in parallel with the
+# capacitor, so every top-plate contact is the narrowest strip that the generator draws.
+set top_cover   1
+
+# common-centroid core, the row nearest the strip first; the digit is the bit of each unit
 set bank_core {
     {3 3 3}
     {2 3 2}
@@ -23,13 +27,17 @@ set bank_core {
 }
 
 # floorplan
-set half_width   30.45
-set enable_width 5.0
-set track_pitch  1.0
-set tracks       {vss en_b p1 n1 p2 n2 p3 n3 vctrl en vdd}
-set lane         {}
+set column_gap   0.6
+set track_pitch  0.8
+set track_width  0.26
+set tracks       {node1 node2 node3 enable vctrl}
 set unit_pitch_x 6.05
 set unit_pitch_y 4.6
+
+# load capacitor plate centre of each cell from its branch column, and the step from there to
+# its bank's entry
+set load_offset  {-11.6 -2.94 6.5}
+set bank_jog     {-1.1 -1.1 1.1}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir/parts
@@ -37,24 +45,37 @@ addpath $out_dir/parts
 units internal
 
 # coordinates
-# Every half is drawn in its own frame, x growing away from the cell axis, and mirrored into place.
-set axis 0.0
-set side 1
+# Parts and local wiring are drawn in a frame {x0 y0 sx sy}. The upper half of the strip is
+# the lower half mirrored about the axis, y = 0.
+set frame {0 0 1 1}
 
 proc i {value} { expr {int(round($value * 200.0))} }
-proc gx {x} { expr {$::axis + $::side * $x} }
+proc gx {x} { lassign $::frame x0 y0 sx sy; expr {$x0 + $sx * $x} }
+proc gy {y} { lassign $::frame x0 y0 sx sy; expr {$y0 + $sy * $y} }
 
 proc rect {layer x1 y1 x2 y2} {
     set a [gx $x1]
     set b [gx $x2]
-    box values [i [expr {min($a, $b)}]] [i [expr {min($y1, $y2)}]] \
-               [i [expr {max($a, $b)}]] [i [expr {max($y1, $y2)}]]
+    set c [gy $y1]
+    set d [gy $y2]
+    box values [i [expr {min($a, $b)}]] [i [expr {min($c, $d)}]] \
+               [i [expr {max($a, $b)}]] [i [expr {max($c, $d)}]]
     paint $layer
 }
 
 proc square {layer x y size} {
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc vline {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc hline {layer x1 x2 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
 # via1 with its landing extended vertically, which the one-direction enclosure rules accept
@@ -76,10 +97,16 @@ proc via3 {x y} {
     square via3 $x $y 0.32
 }
 
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
 # vertical m2 from a pad to a track or rail, landed with via1
 proc drop {x y1 y2} {
-    set end [expr {$y2 + ($y2 > $y1 ? 0.2 : -0.2)}]
-    rect metal2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $end
+    set end [expr {$y2 + ($y2 > $y1 ? 0.16 : -0.16)}]
+    vline metal2 $x $y1 $end 0.26
     via1 $x $y2
 }
 
@@ -144,13 +171,15 @@ proc place {def name x y} {
     lassign [dimensions $def] width height
     lassign $::origin($def) dx dy
     set x1 [expr {[i [expr {[gx $x] - $width / 2.0}]] - $dx}]
-    set y1 [expr {[i [expr {$y - $height / 2.0}]] - $dy}]
+    set y1 [expr {[i [expr {[gy $y] - $height / 2.0}]] - $dy}]
     box values $x1 $y1 $x1 $y1
     getcell $def
     identify $name
-    if {$::side < 0} {
+    lassign $::frame x0 y0 sx sy
+    if {$sx < 0 || $sy < 0} {
         select cell $name
-        sideways
+        if {$sx < 0} { sideways }
+        if {$sy < 0} { upsidedown }
         select clear
     }
 }
@@ -161,12 +190,18 @@ proc dimensions {def} {
     }
 }
 
-# transistor with strapped fingers
-# The near strap (odd strips) faces the routing channel and the far strap the rail. Returns
-# the pads that routing lands on: near strap, far strips, near-side gate and far-side gate.
-proc mos {name size x rail_y facing} {
+proc mos_part {size} {
     lassign $size model w l nf
-    lassign [part $model w $w l $l nf $nf guard 1 viagt 100 viagb 100] def width height xs top pad_x1 pad_low pad_high
+    part $model w $w l $l nf $nf guard 1 viagt 100 viagb 100
+}
+
+# transistor with strapped fingers, standing on a rail
+# The near strap (odd strips) faces away from the rail. The gate rows are joined beyond the
+# last strip. Returns the pads in the frame it was drawn in: near strap centre, far strips,
+# and the gate pads on the near and far side.
+proc mos {name size x rail_y facing} {
+    lassign [mos_part $size] def width height xs top pad_x1 pad_low pad_high
+    lassign $size model w
     set y [expr {$rail_y + $facing * $height / 2.0}]
     place $def $name $x $y
 
@@ -191,203 +226,256 @@ proc mos {name size x rail_y facing} {
     }
     foreach strap [list $near $far] strap_y [list $near_y $far_y] {
         if {[llength $strap] > 1} {
-            rect metal2 [expr {[lindex $strap 0] - 0.13}] [expr {$strap_y - 0.16}] \
-                        [expr {[lindex $strap end] + 0.13}] [expr {$strap_y + 0.16}]
+            hline metal2 [expr {[lindex $strap 0] - 0.13}] [expr {[lindex $strap end] + 0.13}] $strap_y 0.32
         }
     }
 
-    # gate bars on both sides, joined beyond the outer strip
-    # The nfet joins on the outer side and the pfet on the inner side, so that the two gates of
-    # one column never drop on the same line.
-    set d $facing
     set edge [lindex $xs end]
     foreach s {1 -1} {
-        rect metal1 [expr {$x + $d * $pad_x1}] [expr {$y + $s * $pad_low}] [expr {$x + $d * ($edge + 0.685)}] [expr {$y + $s * $pad_high}]
+        rect metal1 [expr {$x + $pad_x1}] [expr {$y + $s * $pad_low}] [expr {$x + $edge + 0.685}] [expr {$y + $s * $pad_high}]
     }
-    rect metal1 [expr {$x + $d * ($edge + 0.285)}] [expr {$y - $pad_high}] [expr {$x + $d * ($edge + 0.685)}] [expr {$y + $pad_high}]
-    set gate_x [expr {$x + $d * ($edge + 0.485)}]
+    rect metal1 [expr {$x + $edge + 0.285}] [expr {$y - $pad_high}] [expr {$x + $edge + 0.685}] [expr {$y + $pad_high}]
+    set gate_x [expr {$x + $edge + 0.485}]
     set gate_dy [expr {($pad_low + $pad_high) / 2.0}]
     foreach s {1 -1} { via1 $gate_x [expr {$y + $s * $gate_dy}] }
 
     set centre [lindex $near [expr {([llength $near] - 1) / 2}]]
-    return [list near [list $centre $near_y] far [list $far $far_y] \
-                 gate_near [list $gate_x [expr {$y + $facing * $gate_dy}]] \
-                 gate_far [list $gate_x [expr {$y - $facing * $gate_dy}]]]
+    return [dict create near [list $centre $near_y] far [list $far $far_y] \
+        gate_near [list $gate_x [expr {$y + $facing * $gate_dy}]] \
+        gate_far [list $gate_x [expr {$y - $facing * $gate_dy}]]]
 }
 
-# channel track of a net, empty when the net has none; a cell's own nets share one lane per cell
-proc track_y {net} {
-    if {[dict exists $::lane $net]} { set net [dict get $::lane $net] }
-    set index [lsearch $::tracks $net]
-    if {$index < 0} { return "" }
-    expr {$::channel_y + $::track_pitch * $index}
+# pads of a half cell, from its own frame to the global one
+proc flip {pads side} {
+    dict map {key value} $pads {
+        lassign $value x y
+        list $x [expr {$side * $y}]
+    }
 }
-proc bit_y {bit} { expr {$::s_rail + 1.1 + $bit * $::track_pitch} }
 
-# connect one device: nets of its near strap, gate and far strap
-# A net on the row's rail drops to the rail, a track net to its track, and any other net is left
-# to the caller. The far strap reaches a track in metal3, over the near strap.
-proc hook {pads near gate far rail rail_y} {
-    lassign [dict get $pads near] x y
-    if {[set track [track_y $near]] ne ""} { drop $x $y $track }
-    if {$gate eq $rail} {
-        lassign [dict get $pads gate_far] x y
-        drop $x $y $rail_y
-    } elseif {[set track [track_y $gate]] ne ""} {
-        lassign [dict get $pads gate_near] x y
-        drop $x $y $track
-    }
-    lassign [dict get $pads far] xs y
-    if {$far eq $rail} {
-        foreach x $xs { drop $x $y $rail_y }
-    } elseif {[set track [track_y $far]] ne ""} {
-        set x [lindex $xs 0]
-        rect metal3 [expr {$x - 0.25}] $y [expr {$x + 0.25}] $track
-        via2 $x $y
-        via2 $x $track
-        via1 $x $track
-    }
+proc column_width {sizes} {
+    set widths {}
+    foreach size $sizes { lappend widths [lindex [mos_part $size] 1] }
+    tcl::mathfunc::max {*}$widths
+}
+
+proc row_height {sizes} {
+    set heights {}
+    foreach size $sizes { lappend heights [lindex [mos_part $size] 2] }
+    tcl::mathfunc::max {*}$heights
 }
 
 # mim capacitor placed by the centre of its plate
 # The generated cell carries its bottom-plate contact on one side, so the plate centre sits
 # 0.73 um off the cell centre.
 proc mim {name size x y} {
-    lassign [part cap_mim_m3_1 w $size l $size] def
+    lassign [part cap_mim_m3_1 w $size l $size ccov $::top_cover] def
     place $def $name [expr {$x + 0.73}] $y
 }
 
-# one half cell, its transistors in columns from the cell axis outward, then its load
-# capacitor and bank
-# Each column holds an nfet and a pfet as {size near gate far}. The inverter column drives the
-# output, and the branch column's coupling drain and tuning drain (net load) meet the load
-# capacitor's bottom plate.
-proc half {tag columns} {
-    set x 0.6
+# tracks
+# Every net with a track has one per half; the ring nodes keep to their driver's half.
+proc side_of {net} {
+    if {[regexp {^p[123]$|^en_b$} $net]} { return 1 }
+    if {[regexp {^n[123]$|^en$} $net]} { return -1 }
+    return 0
+}
+
+proc track_y {net side} {
+    set slot [lsearch $::tracks $net]
+    if {$slot < 0} {
+        if {[regexp {^[pn]([123])$} $net -> cell]} { set slot [expr {$cell - 1}] }
+        if {$net in {en en_b}} { set slot [lsearch $::tracks enable] }
+    }
+    expr {$side * ($::channel_y + $slot * $::track_pitch)}
+}
+
+proc touch {net x} {
+    if {[side_of $net] == 0 && $net ne "vctrl"} { return }
+    dict lappend ::reach $net $x
+}
+
+# global wiring
+proc to_track {net x y} {
+    set side [side_of $net]
+    if {$side == 0} { set side [expr {$y > 0 ? 1 : -1}] }
+    drop $x $y [track_y $net $side]
+    touch $net $x
+}
+
+# A track in the other half is reached on metal4 over the axis. The lane stands beside the
+# pad, because the mirrored crossing of the other half lands at the same x.
+proc cross {net x y lane} {
+    set xv [expr {$x + $lane}]
+    set yt [track_y $net [side_of $net]]
+    stack $xv $yt
+    vline metal4 $xv $yt $y 0.4
+    via3 $xv $y
+    hline metal3 [expr {min($x, $xv) - 0.25}] [expr {max($x, $xv) + 0.25}] $y 0.5
+    via2 $x $y
+    touch $net $xv
+}
+
+# one gate or strap: to its own half's track, over the axis, or to the rail
+proc hook {net pad side lane rail_y} {
+    lassign $pad x y
+    if {$net in {vss vdd}} {
+        drop $x $y $rail_y
+    } elseif {[side_of $net] == $side || $net eq "vctrl"} {
+        to_track $net $x $y
+    } else {
+        cross $net $x $y $lane
+    }
+}
+
+# one half cell
+# Columns are {kind nfet pfet}, each device as {size near gate far}. Devices stand on the
+# axis rail and the vdd rail of the half and face the channel between them. The inverter and
+# start columns tie their two near straps, and the inverter its two gates, with one m2 line
+# across the channel. Crossing lanes keep the mirrored halves apart.
+proc half {cell side x columns} {
+    global frame p_rail
+    set pads {}
     foreach column $columns {
         lassign $column kind n p
-        set width [column_width [lindex $n 0] [lindex $p 0]]
+        set width [column_width [list [lindex $n 0] [lindex $p 0]]]
         set centre [expr {$x + $width / 2.0}]
-        lassign $n size near gate far
-        set pads_n [mos x${kind}_n_$tag $size $centre 0 1]
-        hook $pads_n $near $gate $far vss 0
-        lassign $p size near gate far
-        set pads_p [mos x${kind}_p_$tag $size $centre $::p_rail -1]
-        hook $pads_p $near $gate $far vdd $::p_rail
-        dict set column_x $kind $centre
-        dict set pads $kind [list $pads_n $pads_p]
-        set x [expr {$x + $width + 0.6}]
+        set frame [list 0 0 1 $side]
+        set pads_n [flip [mos x${kind}_n_${cell}_$side [lindex $n 0] $centre 0 1] $side]
+        set pads_p [flip [mos x${kind}_p_${cell}_$side [lindex $p 0] $centre $p_rail -1] $side]
+        set frame {0 0 1 1}
+        dict set pads $kind [list $centre $pads_n $pads_p]
+        set x [expr {$x + $width + $::column_gap}]
+
+        lassign $n - near_n gate_n far_n
+        lassign $p - near_p gate_p far_p
+        set rail_n 0
+        set rail_p [expr {$side * $p_rail}]
+        set lane_gate [expr {$side > 0 ? 0.35 : 1.15}]
+        if {$kind eq "inverter"} { set lane_gate [expr {$side > 0 ? 0.5 : 1.3}] }
+
+        # near straps
+        if {$near_n eq $near_p && [side_of $near_n] == $side} {
+            lassign [dict get $pads_n near] xn yn
+            lassign [dict get $pads_p near] - yp
+            vline metal2 $xn $yn $yp 0.26
+            via1 $xn [track_y $near_n $side]
+            touch $near_n $xn
+        } else {
+            if {$near_n ni {"" load}} { hook $near_n [dict get $pads_n near] $side 0 $rail_n }
+            if {$near_p ni {"" load}} {
+                lassign [dict get $pads_p near] xp yp
+                if {[side_of $near_p] != $side && $near_p ne "vctrl"} {
+                    set xp [expr {$centre + ($side > 0 ? -0.5 : 0.5)}]
+                    cross $near_p $xp $yp 0
+                } else {
+                    hook $near_p [list $xp $yp] $side 0 $rail_p
+                }
+            }
+        }
+
+        # gates
+        if {$kind eq "inverter" || $kind eq "enable"} {
+            lassign [dict get $pads_n gate_near] xg yn
+            lassign [dict get $pads_p gate_near] - yp
+            vline metal2 $xg $yn $yp 0.26
+            if {[side_of $gate_n] == $side} {
+                via1 $xg [track_y $gate_n $side]
+                touch $gate_n $xg
+            } else {
+                cross $gate_n {*}[dict get $pads_n gate_far] $lane_gate
+            }
+        } else {
+            foreach g [list $gate_n $gate_p] pads_g [list $pads_n $pads_p] rail [list $rail_n $rail_p] {
+                if {$g in {vss vdd}} {
+                    hook $g [dict get $pads_g gate_far] $side 0 $rail
+                } elseif {[side_of $g] == $side || $g eq "vctrl"} {
+                    hook $g [dict get $pads_g gate_near] $side 0 $rail
+                } else {
+                    hook $g [dict get $pads_g gate_far] $side $lane_gate $rail
+                }
+            }
+        }
+
+        # far straps
+        foreach f [list $far_n $far_p] pads_f [list $pads_n $pads_p] rail [list $rail_n $rail_p] {
+            if {$f in {vss vdd}} {
+                lassign [dict get $pads_f far] xs y
+                foreach xf $xs { drop $xf $y $rail }
+            }
+        }
     }
-    set ::reach [expr {$x - 0.1}]
-
-    # load capacitor, bottom plate down to the coupling and tuning drains
-    set load_x 9.8
-    set load_y [expr {$::p_rail + 0.5 + 1.0 + $::load_cap / 2.0 + 0.2}]
-    mim xcl_$tag $::load_cap $load_x $load_y
-    set plate_bottom [expr {$load_y - $::load_cap / 2.0 - 0.2}]
-    set x [dict get $column_x branch]
-    lassign [dict get $pads branch] pads_n pads_p
-    lassign [dict get $pads_n near] - near_y
-    lassign [dict get $pads_p far] - far_y
-    rect metal3 [expr {$x - 0.25}] $near_y [expr {$x + 0.25}] [expr {$plate_bottom + 0.15}]
-    via2 $x $near_y
-    via2 $x $far_y
-
-    # output from the top plate down to the inverter drains
-    set x [dict get $column_x inverter]
-    lassign [dict get $pads inverter] pads_n pads_p
-    lassign [dict get $pads_p near] - y
-    rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$load_y - $::load_cap / 2.0 + 1.0}]
-    via2 $x $y
-    via3 $x $y
-
-    bank $tag [expr {$load_y + $::load_cap / 2.0}]
+    return $pads
 }
 
-proc row_height {sizes} {
-    set height 0
-    foreach size $sizes {
-        lassign $size model w l nf
-        set height [expr {max($height, [lindex [part $model w $w l $l nf $nf guard 1 viagt 100 viagb 100] 2])}]
-    }
-    return $height
-}
-
-proc column_width {a b} {
-    set widths {}
-    foreach size [list $a $b] {
-        lassign $size model w l nf
-        lappend widths [lindex [part $model w $w l $l nf $nf guard 1 viagt 100 viagb 100] 1]
-    }
-    tcl::mathfunc::max {*}$widths
-}
-
-# bank array with its switches above it
-proc bank {tag load_top} {
-    global unit_cap unit_pitch_x unit_pitch_y bank_core switch_w
-    set x0 2.3
-    set y0 [expr {$load_top + 0.2 + 1.34 + 1.485 + 0.3}]
+# bank array in its own frame, the entry at x = 0 and the first row at y = 0
+# Units are placed by plate centre. The outer ring are dummies with both plates on vss. The
+# core's top plates are joined by one metal4 line per column along their contact strips and
+# one line between the first dummy row and the core.
+proc bank {tag first_column} {
+    global unit_cap unit_pitch_x unit_pitch_y bank_core switch_w s_rail
     set columns [expr {[llength [lindex $bank_core 0]] + 2}]
     set rows [expr {[llength $bank_core] + 2}]
     set ux {}
     set uy {}
-    for {set c 0} {$c < $columns} {incr c} { lappend ux [expr {$x0 + $c * $unit_pitch_x}] }
-    for {set r 0} {$r < $rows} {incr r} { lappend uy [expr {$y0 + $r * $unit_pitch_y}] }
-    set plate [expr {$unit_cap / 2.0 + 0.2}]
+    for {set c 0} {$c < $columns} {incr c} { lappend ux [expr {$first_column + $c * $unit_pitch_x}] }
+    for {set r 0} {$r < $rows} {incr r} { lappend uy [expr {$r * $unit_pitch_y}] }
+    set half_plate [expr {$unit_cap / 2.0}]
+    set strip [expr {$half_plate - 0.2}]
+    set right [expr {$half_plate + 1.66}]
+    set left [expr {$half_plate + 0.2}]
 
-    # units; the outer ring are dummies with both plates tied
+    # units; dummy top strips tied to their own bottom-plate contact
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set x [lindex $ux $c]
             set y [lindex $uy $r]
             mim xcu_${tag}_${r}_$c $unit_cap $x $y
             if {$r == 0 || $c == 0 || $r == $rows - 1 || $c == $columns - 1} {
-                rect metal4 [expr {$x + 1.0}] [expr {$y - 0.5}] [expr {$x + 2.8}] [expr {$y + 0.5}]
+                rect metal4 [expr {$x - 0.165}] [expr {$y - 0.2}] [expr {$x + $right - 0.05}] [expr {$y + 0.2}]
                 if {($r == 0 || $r == $rows - 1) && $c < $columns - 1} {
-                    rect metal3 [expr {$x + 3.1}] [expr {$y - 0.5}] [expr {$x + $unit_pitch_x - $plate + 0.05}] [expr {$y + 0.5}]
+                    hline metal3 [expr {$x + $right - 0.05}] [expr {[lindex $ux [expr {$c + 1}]] - $left + 0.05}] $y 1.0
                 }
                 if {($c == 0 || $c == $columns - 1) && $r < $rows - 1} {
-                    rect metal3 [expr {$x - 0.5}] [expr {$y + $plate - 0.05}] [expr {$x + 0.5}] [expr {$y + $unit_pitch_y - $plate + 0.05}]
+                    vline metal3 $x [expr {$y + $left - 0.05}] [expr {[lindex $uy [expr {$r + 1}]] - $left + 0.05}] 1.0
                 }
             }
         }
     }
 
-    # top plates: one bar per core column, joined below the core, then down to the load capacitor
-    set join_y [expr {[lindex $uy 0] + 2.3}]
+    # top plates
+    set join_y [expr {[lindex $uy 0] + $unit_pitch_y / 2.0}]
+    set core_x [lrange $ux 1 end-1]
     for {set c 1} {$c < $columns - 1} {incr c} {
-        set x [lindex $ux $c]
-        rect metal4 [expr {$x - 0.6}] [expr {$join_y - 0.375}] [expr {$x + 0.6}] [lindex $uy end-1]
+        vline metal4 [lindex $ux $c] [expr {$join_y - 0.165}] [expr {[lindex $uy end-1] + $strip}] 0.33
     }
-    rect metal4 [expr {[lindex $ux 1] - 0.6}] [expr {$join_y - 0.375}] [expr {[lindex $ux end-1] + 0.6}] [expr {$join_y + 0.375}]
-    set strap_x [expr {[lindex $ux 1] + 3.95}]
-    rect metal4 [expr {$strap_x - 0.45}] [expr {$load_top - 1.0}] [expr {$strap_x + 0.45}] $join_y
+    hline metal4 [expr {min(0.0, [lindex $core_x 0]) - 0.165}] [expr {max(0.0, [lindex $core_x end]) + 0.165}] $join_y 0.33
+    vline metal4 0 [expr {-$half_plate - 1.4}] [expr {$join_y + 0.165}] 0.4
 
-    # switches
-    set x 4.0
+    # switches above the array, drains down to their bit's spine
+    set x [expr {[lindex $ux 0] + 1.0}]
+    set top [expr {[lindex $uy end] + $left + 1.2}]
     set switches {}
-    set top [expr {[lindex $uy end] + $plate + 1.2}]
     set highest 0
     foreach weight {1 2 4 8} bit {0 1 2 3} {
         set finger [expr {round([lindex $switch_w $bit] / $weight * 200.0) / 200.0}]
         set size [list nfet_01v8 $finger 0.15 $weight]
-        lassign [part nfet_01v8 w $finger l 0.15 nf $weight guard 1 viagt 100 viagb 100] def width height
+        lassign [mos_part $size] def width height
         set highest [expr {max($highest, $height)}]
         lappend switches $bit $size [expr {$x + $width / 2.0}] $height
         set x [expr {$x + $width + 0.6}]
     }
-    set rail [expr {$top + $highest}]
-    if {$::s_rail < $rail} { set ::s_rail $rail }
-    set rail $::s_rail
+    set s_rail [expr {max($s_rail, $top + $highest)}]
     set spine {}
     foreach {bit size x height} $switches {
-        set pads [mos xs${bit}_$tag $size $x $rail -1]
-        hook $pads "" "" vss vss $rail
+        set pads [mos xs${bit}_$tag $size $x $s_rail -1]
+        lassign [dict get $pads far] xs y
+        foreach xf $xs { drop $xf $y $s_rail }
         lassign [dict get $pads gate_far] gate_x gate_y
         drop $gate_x $gate_y [bit_y $bit]
         lassign [dict get $pads near] sx sy
-        set foot [expr {$rail - $height - 0.35}]
-        rect metal2 [expr {$sx - 0.13}] $foot [expr {$sx + 0.13}] $sy
+        set foot [expr {$s_rail - $height - 0.35}]
+        vline metal2 $sx $foot $sy 0.26
         via1 $sx $foot
         dict set spine $bit [list $sx $foot]
     }
@@ -408,23 +496,28 @@ proc bank {tag load_top} {
             lassign $key bit y
             lassign [dict get $spine $bit] sx
             lappend xs $sx
-            rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$y - 0.16}] \
-                        [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$y + 0.16}]
+            hline metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] $y 0.32
             via1 $sx $y
             if {![dict exists $lowest $bit] || [dict get $lowest $bit] > $y} { dict set lowest $bit $y }
         }
     }
     dict for {bit position} $spine {
         lassign $position sx foot
-        rect metal1 [expr {$sx - 0.15}] [expr {[dict get $lowest $bit] - 0.15}] [expr {$sx + 0.15}] [expr {$foot + 0.15}]
+        vline metal1 $sx [expr {[dict get $lowest $bit] - 0.15}] [expr {$foot + 0.15}] 0.3
     }
 
     # dummy ring to the switch rail
     set x [lindex $ux 0]
-    rect metal3 [expr {$x - 0.25}] [expr {[lindex $uy end] + $plate - 0.15}] [expr {$x + 0.25}] $rail
-    via2 $x $rail
-    via1 $x $rail
+    vline metal3 $x [expr {[lindex $uy end] + $left - 0.15}] $s_rail 0.5
+    via2 $x $s_rail
+    via1 $x $s_rail
+
+    set low [expr {[lindex $ux 0] - $left}]
+    set high [expr {[lindex $ux end] + $right}]
+    lmap v [list $low $high] {gx $v}
 }
+
+proc bit_y {bit} { expr {$::s_rail + 1.1 + $bit * $::track_pitch} }
 
 proc pin {name layer x y} {
     box values [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
@@ -436,106 +529,171 @@ proc pin {name layer x y} {
 if {[catch {
     load ninring_parts
     load ninring_ring
+    set reach {}
 
-    # three cells, last stage crossed into the first
-    set nodes {{n3 p3} {p1 n1} {p2 n2}}
-    set outputs {{n1 p1} {n2 p2} {n3 p3}}
-    set halves {}
-    foreach cell {1 2 3} {
-        lassign [lindex $nodes [expr {$cell - 1}]] inp inn
-        lassign [lindex $outputs [expr {$cell - 1}]] outn outp
-        foreach side {-1 1} out [list $outn $outp] other [list $outp $outn] in [list $inp $inn] input [list $inn $inp] {
-            set start [expr {$cell > 1 ? "off" : $side < 0 ? "pfet" : "nfet"}]
-            lappend halves $cell $side ${cell}_$out [list \
-                [list inverter [list $inverter_n $out $in vss] [list $inverter_p $out $in vdd]] \
-                [list branch [list $coupling_n load $other vss] [list $tuning_p $input vctrl load]] \
-                [list start [list $start_n $out [expr {$start eq "nfet" ? "en_b" : "vss"}] vss] \
-                            [list $start_p $out [expr {$start eq "pfet" ? "en" : "vdd"}] vdd]]]
-        }
-    }
-
-    # rows sized by their tallest device
-    set n_sizes [list $enable_n]
-    set p_sizes [list $enable_p]
-    foreach {cell side tag columns} $halves {
-        foreach column $columns {
-            lappend n_sizes [lindex $column 1 0]
-            lappend p_sizes [lindex $column 2 0]
-        }
-    }
-    set n_height [row_height $n_sizes]
-    set p_height [row_height $p_sizes]
-    set channel_gap 0.9
+    # rows and channel
+    set n_height [row_height [list $inverter_n $coupling_n $start_n $enable_n]]
+    set p_height [row_height [list $inverter_p $tuning_p $start_p $enable_p]]
+    set channel_gap 0.7
     set channel_y [expr {$n_height + $channel_gap}]
     set p_rail [expr {$channel_y + $track_pitch * ([llength $tracks] - 1) + $channel_gap + $p_height}]
-    set s_rail 0
 
-    # enable inverter at the left end
-    set axis 0.0
-    set side 1
-    set n0 [mos xmen_n $enable_n 2.8 0 1]
-    set p0 [mos xmen_p $enable_p 2.8 $p_rail -1]
-    hook $n0 en_b en vss vss 0
-    hook $p0 en_b en vdd vdd $p_rail
+    # column widths
+    set enable_width [column_width [list $enable_n $enable_p]]
+    set branch_width [column_width [list $coupling_n $tuning_p]]
+    set cell_width [expr {[column_width [list $inverter_n $inverter_p]] + $branch_width \
+                          + [column_width [list $start_n $start_p]] + 3 * $column_gap}]
 
-    foreach {cell side tag columns} $halves {
-        set axis [expr {$enable_width + (2 * $cell - 1) * $half_width}]
-        half $tag $columns
-    }
+    # enable inverter, upper half only
+    set x $column_gap
+    half 0 1 $x [list [list enable [list $enable_n en_b en vss] [list $enable_p en_b en vdd]]]
+    set strip_left 0.0
+    set first_cell [expr {$x + $enable_width + $column_gap}]
 
-    # lanes of each cell's own nets
-    set side 1
-    foreach net [dict keys $lane] {
-        regexp {[0-9]} $net cell
-        set axis [expr {$enable_width + (2 * $cell - 1) * $half_width}]
-        set y [track_y $net]
-        rect metal1 [expr {-$reach}] [expr {$y - 0.16}] $reach [expr {$y + 0.16}]
-    }
-
-    # rails, tracks and well across the row
-    set axis 0.0
-    set side 1
-    set right [expr {$enable_width + 6 * $half_width}]
-    set track_left [expr {$enable_width + $half_width - $reach}]
-    set track_right [expr {$enable_width + 5 * $half_width + $reach}]
-    rect metal1 0 -0.5 $right 0.38
-    rect metal1 0 [expr {$p_rail - 0.38}] $right [expr {$p_rail + 0.5}]
-    rect metal1 0 [expr {$s_rail - 0.38}] $right [expr {$s_rail + 0.5}]
-    rect nwell 0 [expr {$p_rail - $p_height}] $right $p_rail
-    foreach net $tracks {
-        if {$net in [dict values $lane]} { continue }
-        set y [track_y $net]
-        switch -- $net {
-            en - en_b { set span [list 0 [expr {$enable_width + $half_width + $reach}]] }
-            vdd - vss { set span [list 0 $right] }
-            default { set span [list $track_left $track_right] }
+    # three cells, last stage crossed into the first
+    set inputs {{n3 p3} {p1 n1} {p2 n2}}
+    set branch_x {}
+    foreach cell {1 2 3} {
+        lassign [lindex $inputs [expr {$cell - 1}]] inp inn
+        set left [expr {$first_cell + ($cell - 1) * $cell_width}]
+        lappend branch_x [expr {$left + $branch_width / 2.0}]
+        foreach side {1 -1} out [list p$cell n$cell] other [list n$cell p$cell] \
+                in [list $inn $inp] input [list $inp $inn] {
+            set start_gate_n [expr {$cell == 1 && $side > 0 ? "en_b" : "vss"}]
+            set start_gate_p [expr {$cell == 1 && $side < 0 ? "en" : "vdd"}]
+            set pads [half $cell $side $left [list \
+                [list branch [list $coupling_n load $other vss] [list $tuning_p $input vctrl load]] \
+                [list inverter [list $inverter_n $out $in vss] [list $inverter_p $out $in vdd]] \
+                [list start [list $start_n $out $start_gate_n vss] [list $start_p $out $start_gate_p vdd]]]]
+            dict set branch_pads $cell $side [dict get $pads branch]
         }
-        rect metal1 [lindex $span 0] [expr {$y - 0.16}] [lindex $span 1] [expr {$y + 0.16}]
     }
-    set b_tracks {}
+    set strip_right [expr {$first_cell + 3 * $cell_width + $column_gap}]
+
+    # load capacitors
+    # The coupling drain joins the tuning pfet's outer far strip on metal3 and goes on up to
+    # the bottom plate. The node rises on metal4 into the top-plate strip.
+    set load_bottom [expr {$p_rail + 1.0}]
+    set load_centre [expr {$load_bottom + $load_cap / 2.0 + 0.2}]
+    set load_strip [expr {$load_cap / 2.0 - 0.2}]
+    set plates {}
+    foreach cell {1 2 3} offset $load_offset {
+        set plate_x [expr {[lindex $branch_x [expr {$cell - 1}]] + $offset}]
+        lappend plates $plate_x
+        foreach side {1 -1} node [list p$cell n$cell] {
+            lassign [dict get $branch_pads $cell $side] centre pads_n pads_p
+            lassign [dict get $pads_n near] xn yn
+            lassign [dict get $pads_p far] xs yf
+            set xl [lindex $xs 0]
+            hline metal2 [expr {$xl - 0.19}] [expr {$xn + 0.13}] $yn 0.32
+            via2 $xl $yn
+            via2 $xl $yf
+            vline metal3 $xl $yn [expr {$side * ($load_bottom + 0.3)}] 0.5
+
+            set frame [list 0 0 1 $side]
+            mim xcl_${cell}_$side $load_cap $plate_x $load_centre
+            set frame {0 0 1 1}
+
+            set yt [track_y $node $side]
+            stack $plate_x $yt
+            vline metal4 $plate_x $yt [expr {$side * ($load_centre - $load_strip + 0.2)}] 0.4
+            touch $node $plate_x
+        }
+    }
+
+    # banks beyond the load capacitors, the outer two facing the middle one
+    # Each node leaves its load capacitor's strip at the far end and steps sideways to the
+    # bank's entry between two dummies.
+    set s_rail 0
+    set load_top [expr {$load_centre + $load_cap / 2.0 + 0.2}]
+    set bank_row [expr {$load_top + 1.54 + $unit_cap / 2.0 + 0.2}]
+    set jog_y [expr {$load_top + 0.77}]
+    set bank_left 1e9
+    set bank_right -1e9
+    foreach cell {1 2 3} plate_x $plates jog $bank_jog mirror {1 -1 -1} first {-21.905 -15.855 -21.905} {
+        set entry [expr {$plate_x + $jog}]
+        foreach side {1 -1} {
+            set frame [list $entry [expr {$side * $bank_row}] $mirror $side]
+            lassign [bank ${cell}_$side $first] low high
+            set frame {0 0 1 1}
+            set bank_left [expr {min($bank_left, $low, $high)}]
+            set bank_right [expr {max($bank_right, $low, $high)}]
+            vline metal4 $plate_x [expr {$side * ($load_centre + $load_strip - 0.2)}] [expr {$side * ($jog_y + 0.2)}] 0.4
+            hline metal4 [expr {min($plate_x, $entry) - 0.2}] [expr {max($plate_x, $entry) + 0.2}] [expr {$side * $jog_y}] 0.4
+        }
+    }
+
+    # tracks
+    # The ring nodes' tracks are stretched to one length, so every node carries the same wire.
+    set nodes {p1 n1 p2 n2 p3 n3}
+    set length 0
+    foreach net $nodes {
+        set xs [dict get $reach $net]
+        set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+        set length [expr {max($length, [lindex $span($net) 1] - [lindex $span($net) 0])}]
+    }
+    set node_right [tcl::mathfunc::max {*}[lmap net $nodes {lindex $span($net) 1}]]
+    foreach net $nodes {
+        lassign $span($net) a b
+        set b [expr {min($node_right, $a + $length)}]
+        set a [expr {$b - $length}]
+        set span($net) [list $a $b]
+        hline metal1 $a $b [track_y $net [side_of $net]] $track_width
+    }
+    set track_left [tcl::mathfunc::min {*}[lmap net $nodes {lindex $span($net) 0}]]
+    set vctrl_x [expr {$track_left - 1.0}]
+    set port_x [expr {$vctrl_x - 1.0}]
+    set reach_x [expr {[tcl::mathfunc::max {*}[dict get $reach vctrl]] + 0.2}]
+    foreach side {1 -1} {
+        hline metal1 [expr {$vctrl_x - 0.2}] $reach_x [track_y vctrl $side] $track_width
+    }
+    vline metal2 $vctrl_x [track_y vctrl -1] [track_y vctrl 1] 0.26
+    via1 $vctrl_x [track_y vctrl 1]
+    via1 $vctrl_x [track_y vctrl -1]
+    hline metal1 [expr {[tcl::mathfunc::min {*}[dict get $reach en_b]] - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}[dict get $reach en_b]] + 0.2}] [track_y en_b 1] $track_width
+    hline metal1 [expr {$port_x - 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $reach en]] + 0.2}] \
+        [track_y en -1] $track_width
+
+    # rails and wells
+    set edge_left [expr {min($bank_left, $port_x) - 1.5}]
+    set edge_right [expr {$bank_right + 1.5}]
+    set vdd_x [expr {$strip_right + 0.5}]
+    rect metal1 $edge_left -0.38 $edge_right 0.38
+    foreach side {1 -1} {
+        set frame [list 0 0 1 $side]
+        rect metal1 [expr {$port_x - 0.2}] [expr {$p_rail - 0.38}] [expr {$vdd_x + 0.5}] [expr {$p_rail + 0.5}]
+        rect nwell $strip_left [expr {$p_rail - $p_height}] $strip_right $p_rail
+        set frame [list 0 [expr {$side * $bank_row}] 1 $side]
+        rect metal1 $edge_left [expr {$s_rail - 0.38}] $edge_right [expr {$s_rail + 0.5}]
+        foreach bit {0 1 2 3} {
+            hline metal1 [expr {$edge_left - 1.2 - $bit * $track_pitch}] $edge_right [bit_y $bit] 0.3
+        }
+        set frame {0 0 1 1}
+    }
+    vline metal2 $vdd_x [expr {-$p_rail}] $p_rail 0.26
+    via1 $vdd_x $p_rail
+    via1 $vdd_x [expr {-$p_rail}]
+    set rail_y [expr {$bank_row + $s_rail}]
+    foreach x [list [expr {$edge_left + 0.4}] [expr {$edge_right - 0.4}]] {
+        vline metal2 $x [expr {-$rail_y}] $rail_y 0.26
+        foreach y [list [expr {-$rail_y}] 0 $rail_y] { via1 $x $y }
+    }
     foreach bit {0 1 2 3} {
-        set y [bit_y $bit]
-        rect metal1 0 [expr {$y - 0.16}] $right [expr {$y + 0.16}]
-        dict set b_tracks b$bit $y
-    }
-    foreach x [list 0.4 [expr {$right - 0.4}]] {
-        rect metal2 [expr {$x - 0.13}] -0.1 [expr {$x + 0.13}] [expr {$s_rail + 0.1}]
-        via1 $x 0
-        via1 $x [track_y vss]
-        via1 $x $s_rail
-    }
-    foreach x [list 1.0 [expr {$right - 1.0}]] {
-        rect metal2 [expr {$x - 0.13}] [expr {[track_y vdd] - 0.2}] [expr {$x + 0.13}] [expr {$p_rail + 0.1}]
-        via1 $x [track_y vdd]
-        via1 $x $p_rail
+        set x [expr {$edge_left - 1.2 - $bit * $track_pitch}]
+        set y [expr {$bank_row + [bit_y $bit]}]
+        vline metal2 $x [expr {-$y}] $y 0.26
+        via1 $x $y
+        via1 $x [expr {-$y}]
     }
 
     # ports on metal
-    pin en metal1 0.2 [track_y en]
-    foreach net {vctrl p1 n1 p2 n2 p3 n3} { pin $net metal1 [expr {$track_left + 0.2}] [track_y $net] }
-    dict for {net y} $b_tracks { pin $net metal1 0.2 $y }
-    pin vdd metal1 0.2 $p_rail
-    pin vss metal1 0.2 0
+    foreach net $nodes { pin $net metal1 [expr {[lindex $span($net) 0] + 0.2}] [track_y $net [side_of $net]] }
+    pin vctrl metal1 [expr {$vctrl_x - 0.1}] [track_y vctrl 1]
+    pin en metal1 $port_x [track_y en -1]
+    foreach bit {0 1 2 3} { pin b$bit metal1 [expr {$edge_left - 0.6}] [expr {$bank_row + [bit_y $bit]}] }
+    pin vdd metal1 [expr {$port_x + 0.2}] $p_rail
+    pin vss metal1 [expr {$edge_left + 1.0}] 0
 
     select top cell
     gds write $out_dir/ninring_ring.gds
