@@ -136,33 +136,50 @@ proc part {kind args} {
 
 proc contacts {file} {
     set layer ""
-    set rects {}
+    array set shapes {viali {} polycont {} diffc {}}
     set channel [open $file]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {$layer eq "viali" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            lappend rects [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            if {[regexp {diffc$} $layer]} { set layer diffc }
+            continue
+        }
+        if {[info exists shapes($layer)] && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend shapes($layer) [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]
         }
     }
     close $channel
-    if {$rects eq ""} { return {} }
-    set ring 0
-    foreach {x1 y1 x2 y2} $rects { set ring [expr {max($ring, $y2)}] }
+    if {$shapes(diffc) eq ""} { return {} }
+
+    # strips from the diffusion contacts, with the height of the metal contacts on them
     set xs {}
+    foreach {x1 y1 x2 y2} $shapes(diffc) {
+        set x [expr {round(($x1 + $x2) * 100.0) / 200.0}]
+        if {$x ni $xs} { lappend xs $x }
+    }
+    set xs [lsort -real $xs]
+    set levels {}
     set pad_x1 1e9
     set pad_low 1e9
     set pad_high 0
-    foreach {x1 y1 x2 y2} $rects {
-        if {$y1 < 0 && $y2 > 0} {
-            lappend xs [expr {($x1 + $x2) / 2.0}]
-            set top [expr {$y2 + 0.06}]
-        } elseif {$x2 - $x1 < 0.25 && max(abs($y1), abs($y2)) < $ring - 0.1} {
-            set pad_x1 [expr {min($pad_x1, $x1 - 0.06)}]
-            set pad_low [expr {min($pad_low, min(abs($y1), abs($y2)) - 0.03)}]
-            set pad_high [expr {max($pad_high, max(abs($y1), abs($y2)) + 0.03)}]
+    foreach {x1 y1 x2 y2} $shapes(viali) {
+        set x [expr {($x1 + $x2) / 2.0}]
+        set strip [lsearch -exact $xs [expr {round($x * 200.0) / 200.0}]]
+        if {$strip >= 0 && $x2 - $x1 < 0.25} {
+            dict lappend levels [expr {$strip % 2}] [expr {($y1 + $y2) / 2.0}] $y2
+            continue
+        }
+        foreach {px1 py1 px2 py2} $shapes(polycont) {
+            if {$x > $px1 && $x < $px2 && $y1 < $py2 && $y2 > $py1} {
+                set pad_x1 [expr {min($pad_x1, $x1 - 0.06)}]
+                set pad_low [expr {min($pad_low, min(abs($y1), abs($y2)) - 0.03)}]
+                set pad_high [expr {max($pad_high, max(abs($y1), abs($y2)) + 0.03)}]
+            }
         }
     }
-    return [list [lsort -real $xs] $top $pad_x1 $pad_low $pad_high]
+    set odd [lindex [dict get $levels 1] 0]
+    set even [lindex [dict get $levels 0] 0]
+    set top [expr {[lindex [dict get $levels 0] 1] + 0.06}]
+    return [list $xs $top $pad_x1 $pad_low $pad_high $odd $even]
 }
 
 # getcell puts the generator's fixed box, not the drawn extent, at the box corner
@@ -190,22 +207,34 @@ proc dimensions {def} {
     }
 }
 
-proc mos_part {size} {
+# Ring devices carry metal on each finger only where its strap lands, at the end facing away
+# from the rail for the odd fingers and at the rail end for the even ones, which keeps the
+# coupling between neighbouring fingers low. Other devices are fully covered.
+proc mos_part {size {facing 0}} {
     lassign $size model w l nf
-    part $model w $w l $l nf $nf guard 1 viagt 100 viagb 100
+    set cover {}
+    if {$facing != 0} {
+        set ends [expr {$facing > 0 ? {-20 +20} : {+20 -20}}]
+        set cover [list viasrc [lindex $ends 0] viadrn [lindex $ends 1]]
+    }
+    part $model w $w l $l nf $nf guard 1 viagt 100 viagb 100 {*}$cover
 }
 
 # transistor with strapped fingers, standing on a rail
 # The near strap (odd strips) faces away from the rail. The gate rows are joined beyond the
 # last strip. Returns the pads in the frame it was drawn in: near strap centre, far strips,
 # and the gate pads on the near and far side.
-proc mos {name size x rail_y facing} {
-    lassign [mos_part $size] def width height xs top pad_x1 pad_low pad_high
+proc mos {name size x rail_y facing {ends 0}} {
     lassign $size model w
+    if {$w < 0.8} { set ends 0 }
+    lassign [mos_part $size [expr {$ends ? $facing : 0}]] def width height xs top pad_x1 pad_low pad_high odd even
     set y [expr {$rail_y + $facing * $height / 2.0}]
     place $def $name $x $y
 
-    if {$w < 0.8} {
+    if {$ends} {
+        set near_y [expr {round(($y + $odd) * 200.0) / 200.0}]
+        set far_y [expr {round(($y + $even) * 200.0) / 200.0}]
+    } elseif {$w < 0.8} {
         set near_y $y
         set far_y $y
     } else {
@@ -341,8 +370,8 @@ proc half {cell side x columns} {
         set width [column_width [list [lindex $n 0] [lindex $p 0]]]
         set centre [expr {$x + $width / 2.0}]
         set frame [list 0 0 1 $side]
-        set pads_n [flip [mos x${kind}_n_${cell}_$side [lindex $n 0] $centre 0 1] $side]
-        set pads_p [flip [mos x${kind}_p_${cell}_$side [lindex $p 0] $centre $p_rail -1] $side]
+        set pads_n [flip [mos x${kind}_n_${cell}_$side [lindex $n 0] $centre 0 1 1] $side]
+        set pads_p [flip [mos x${kind}_p_${cell}_$side [lindex $p 0] $centre $p_rail -1 1] $side]
         set frame {0 0 1 1}
         dict set pads $kind [list $centre $pads_n $pads_p]
         set x [expr {$x + $width + $::column_gap}]
