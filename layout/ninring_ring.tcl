@@ -30,14 +30,17 @@ set bank_core {
 set column_gap   0.6
 set track_pitch  0.8
 set track_width  0.26
-set tracks       {node1 node2 node3 enable vctrl}
+set tracks       {ring3 ring1 ring2 enable vctrl}
 set unit_pitch_x 6.05
 set unit_pitch_y 4.6
 
 # load capacitor plate centre of each cell from its branch column, and the step from there to
 # its bank's entry
-set load_offset  {-11.6 -2.94 6.5}
+set load_offset  {-11.6 -2.94 7.3}
 set bank_jog     {-1.1 -1.1 1.1}
+
+# extra track length of each cell's nodes, which evens out their extracted capacitance
+set track_extra  {0 3.5 0}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir/parts
@@ -313,7 +316,7 @@ proc side_of {net} {
 proc track_y {net side} {
     set slot [lsearch $::tracks $net]
     if {$slot < 0} {
-        if {[regexp {^[pn]([123])$} $net -> cell]} { set slot [expr {$cell - 1}] }
+        if {[regexp {^[pn]([123])$} $net -> cell]} { set slot [lsearch $::tracks ring$cell] }
         if {$net in {en en_b}} { set slot [lsearch $::tracks enable] }
     }
     expr {$side * ($::channel_y + $slot * $::track_pitch)}
@@ -664,8 +667,9 @@ if {[catch {
     set node_right [tcl::mathfunc::max {*}[lmap net $nodes {lindex $span($net) 1}]]
     foreach net $nodes {
         lassign $span($net) a b
-        set b [expr {min($node_right, $a + $length)}]
-        set a [expr {$b - $length}]
+        set stretch [expr {$length + [lindex $track_extra [expr {[string index $net 1] - 1}]]}]
+        set b [expr {min($node_right, $a + $stretch)}]
+        set a [expr {$b - $stretch}]
         set span($net) [list $a $b]
         hline metal1 $a $b [track_y $net [side_of $net]] $track_width
     }
