@@ -1,7 +1,7 @@
 # device sizes: model, finger width, length, fingers
 set inverter_n  {nfet_01v8 1.225 0.15 2}
 set inverter_p  {pfet_01v8 2.45  0.15 2}
-set coupling_n  {nfet_01v8 2.375 0.15 2}
+set coupling_n  {nfet_01v8 1.19  0.15 4}
 set tuning_p    {pfet_01v8 2.75  0.15 6}
 set start_n     {nfet_01v8 1.225 0.15 2}
 set start_p     {pfet_01v8 2.45  0.15 4}
@@ -14,8 +14,11 @@ set unit_cap    2.97
 set load_cap    18.0
 
 # Magic counts metal4 over metal3 under a MIM top plate as capacitance in parallel with the
-# capacitor, so every top-plate contact is the narrowest strip that the generator draws.
+# capacitor, so every top-plate contact is the narrowest strip that the generator draws. The
+# bank units put theirs on the plate's west edge, where less of the plate lies beside it.
 set top_cover   1
+set unit_cover  +1
+set unit_strip  -1.125
 
 # common-centroid core, the row nearest the strip first; the digit is the bit of each unit
 set bank_core {
@@ -29,7 +32,7 @@ set bank_core {
 # floorplan
 set column_gap   0.6
 set track_pitch  0.8
-set track_width  0.26
+set track_width  0.14
 set tracks       {ring3 ring1 ring2 enable vctrl}
 set unit_pitch_x 6.05
 set unit_pitch_y 4.6
@@ -300,8 +303,9 @@ proc row_height {sizes} {
 # mim capacitor placed by the centre of its plate
 # The generated cell carries its bottom-plate contact on one side, so the plate centre sits
 # 0.73 um off the cell centre.
-proc mim {name size x y} {
-    lassign [part cap_mim_m3_1 w $size l $size ccov $::top_cover] def
+proc mim {name size x y {cover ""}} {
+    if {$cover eq ""} { set cover $::top_cover }
+    lassign [part cap_mim_m3_1 w $size l $size ccov $cover] def
     place $def $name [expr {$x + 0.73}] $y
 }
 
@@ -445,7 +449,7 @@ proc half {cell side x columns} {
 # core's top plates are joined by one metal4 line per column along their contact strips and
 # one line between the first dummy row and the core.
 proc bank {tag first_column} {
-    global unit_cap unit_pitch_x unit_pitch_y bank_core switch_w s_rail
+    global unit_cap unit_pitch_x unit_pitch_y bank_core switch_w s_rail unit_cover unit_strip
     set columns [expr {[llength [lindex $bank_core 0]] + 2}]
     set rows [expr {[llength $bank_core] + 2}]
     set ux {}
@@ -462,9 +466,9 @@ proc bank {tag first_column} {
         for {set c 0} {$c < $columns} {incr c} {
             set x [lindex $ux $c]
             set y [lindex $uy $r]
-            mim xcu_${tag}_${r}_$c $unit_cap $x $y
+            mim xcu_${tag}_${r}_$c $unit_cap $x $y $unit_cover
             if {$r == 0 || $c == 0 || $r == $rows - 1 || $c == $columns - 1} {
-                rect metal4 [expr {$x - 0.165}] [expr {$y - 0.2}] [expr {$x + $right - 0.05}] [expr {$y + 0.2}]
+                rect metal4 [expr {$x + $unit_strip - 0.165}] [expr {$y - 0.2}] [expr {$x + $right - 0.05}] [expr {$y + 0.2}]
                 if {($r == 0 || $r == $rows - 1) && $c < $columns - 1} {
                     hline metal3 [expr {$x + $right - 0.05}] [expr {[lindex $ux [expr {$c + 1}]] - $left + 0.05}] $y 1.0
                 }
@@ -477,9 +481,9 @@ proc bank {tag first_column} {
 
     # top plates
     set join_y [expr {[lindex $uy 0] + $unit_pitch_y / 2.0}]
-    set core_x [lrange $ux 1 end-1]
-    for {set c 1} {$c < $columns - 1} {incr c} {
-        vline metal4 [lindex $ux $c] [expr {$join_y - 0.165}] [expr {[lindex $uy end-1] + $strip}] 0.33
+    set core_x [lmap x [lrange $ux 1 end-1] {expr {$x + $unit_strip}}]
+    foreach x $core_x {
+        vline metal4 $x [expr {$join_y - 0.165}] [expr {[lindex $uy end-1] + $strip}] 0.33
     }
     hline metal4 [expr {min(0.0, [lindex $core_x 0]) - 0.165}] [expr {max(0.0, [lindex $core_x end]) + 0.165}] $join_y 0.33
     vline metal4 0 [expr {-$half_plate - 1.4}] [expr {$join_y + 0.165}] 0.4
@@ -566,7 +570,7 @@ if {[catch {
     # rows and channel
     set n_height [row_height [list $inverter_n $coupling_n $start_n $enable_n]]
     set p_height [row_height [list $inverter_p $tuning_p $start_p $enable_p]]
-    set channel_gap 0.7
+    set channel_gap 0.35
     set channel_y [expr {$n_height + $channel_gap}]
     set p_rail [expr {$channel_y + $track_pitch * ([llength $tracks] - 1) + $channel_gap + $p_height}]
 
