@@ -33,14 +33,14 @@ set bank_core {
 set column_gap   0.6
 set track_pitch  0.8
 set track_width  0.14
-set tracks       {ring3 ring1 ring2 enable vctrl}
+set tracks       {ring3 ring1 ring2 vctrl}
 set unit_pitch_x 6.05
 set unit_pitch_y 4.6
 
 # load capacitor plate centre of each cell from its branch column, and the step from there to
 # its bank's entry
-set load_offset  {-11.6 -2.94 7.3}
-set bank_jog     {-1.1 -1.1 1.1}
+set load_offset  {-11.595 -2.965 7.3}
+set bank_jog     {-0.75 -0.75 0.75}
 
 # extra track length of each cell's nodes, which evens out their extracted capacitance
 set track_extra  {0 3.5 0}
@@ -321,7 +321,7 @@ proc track_y {net side} {
     set slot [lsearch $::tracks $net]
     if {$slot < 0} {
         if {[regexp {^[pn]([123])$} $net -> cell]} { set slot [lsearch $::tracks ring$cell] }
-        if {$net in {en en_b}} { set slot [lsearch $::tracks enable] }
+        if {$net in {en en_b}} { set slot [lsearch $::tracks ring3] }
     }
     expr {$side * ($::channel_y + $slot * $::track_pitch)}
 }
@@ -592,15 +592,15 @@ if {[catch {
     foreach cell {1 2 3} {
         lassign [lindex $inputs [expr {$cell - 1}]] inp inn
         set left [expr {$first_cell + ($cell - 1) * $cell_width}]
-        lappend branch_x [expr {$left + $branch_width / 2.0}]
+        lappend branch_x [expr {$left + [column_width [list $start_n $start_p]] + $column_gap + $branch_width / 2.0}]
         foreach side {1 -1} out [list p$cell n$cell] other [list n$cell p$cell] \
                 in [list $inn $inp] input [list $inp $inn] {
             set start_gate_n [expr {$cell == 1 && $side > 0 ? "en_b" : "vss"}]
             set start_gate_p [expr {$cell == 1 && $side < 0 ? "en" : "vdd"}]
             set pads [half $cell $side $left [list \
+                [list start [list $start_n $out $start_gate_n vss] [list $start_p $out $start_gate_p vdd]] \
                 [list branch [list $coupling_n load $other vss] [list $tuning_p $input vctrl load]] \
-                [list inverter [list $inverter_n $out $in vss] [list $inverter_p $out $in vdd]] \
-                [list start [list $start_n $out $start_gate_n vss] [list $start_p $out $start_gate_p vdd]]]]
+                [list inverter [list $inverter_n $out $in vss] [list $inverter_p $out $in vdd]]]]
             dict set branch_pads $cell $side [dict get $pads branch]
         }
     }
@@ -695,7 +695,7 @@ if {[catch {
     # rails and wells
     set edge_left [expr {min($bank_left, $port_x) - 1.5}]
     set edge_right [expr {$bank_right + 1.5}]
-    set vdd_x [expr {$strip_right + 0.5}]
+    set vdd_x [expr {max($strip_right, [lindex $plates end]) + 1.5}]
     rect metal1 $edge_left -0.38 $edge_right 0.38
     foreach side {1 -1} {
         set frame [list 0 0 1 $side]
