@@ -33,7 +33,7 @@ set bank_core {
 set column_gap   0.6
 set track_pitch  0.8
 set track_width  0.14
-set tracks       {ring3 ring1 ring2 vctrl}
+set tracks       {ring3 ring1 ring2}
 set unit_pitch_x 6.05
 set unit_pitch_y 4.6
 
@@ -357,7 +357,7 @@ proc hook {net pad side lane rail_y} {
     lassign $pad x y
     if {$net in {vss vdd}} {
         drop $x $y $rail_y
-    } elseif {[side_of $net] == $side || $net eq "vctrl"} {
+    } elseif {[side_of $net] == $side} {
         to_track $net $x $y
     } else {
         cross $net $x $y $lane
@@ -401,7 +401,7 @@ proc half {cell side x columns} {
             if {$near_n ni {"" load}} { hook $near_n [dict get $pads_n near] $side 0 $rail_n }
             if {$near_p ni {"" load}} {
                 lassign [dict get $pads_p near] xp yp
-                if {[side_of $near_p] != $side && $near_p ne "vctrl"} {
+                if {[side_of $near_p] != $side} {
                     set xp [expr {$centre + ($side > 0 ? -0.5 : 0.5)}]
                     cross $near_p $xp $yp 0
                 } else {
@@ -423,9 +423,14 @@ proc half {cell side x columns} {
             }
         } else {
             foreach g [list $gate_n $gate_p] pads_g [list $pads_n $pads_p] rail [list $rail_n $rail_p] {
-                if {$g in {vss vdd}} {
+                if {$g eq "vctrl"} {
+                    lassign [dict get $pads_g gate_far] xg yg
+                    via2 $xg $yg
+                    vline metal3 $xg $yg [expr {$side * $::vctrl_y}] 0.5
+                    touch vctrl $xg
+                } elseif {$g in {vss vdd}} {
                     hook $g [dict get $pads_g gate_far] $side 0 $rail
-                } elseif {[side_of $g] == $side || $g eq "vctrl"} {
+                } elseif {[side_of $g] == $side} {
                     hook $g [dict get $pads_g gate_near] $side 0 $rail
                 } else {
                     hook $g [dict get $pads_g gate_far] $side $lane_gate $rail
@@ -574,6 +579,9 @@ if {[catch {
     set channel_y [expr {$n_height + $channel_gap}]
     set p_rail [expr {$channel_y + $track_pitch * ([llength $tracks] - 1) + $channel_gap + $p_height}]
 
+    # vctrl runs on metal3 along the rail side of each pfet row, clear of the load ties' vias
+    set vctrl_y [expr {$p_rail - 0.55}]
+
     # column widths
     set enable_width [column_width [list $enable_n $enable_p]]
     set branch_width [column_width [list $coupling_n $tuning_p]]
@@ -624,7 +632,12 @@ if {[catch {
             hline metal2 [expr {$xl - 0.19}] [expr {$xn + 0.13}] $yn 0.32
             via2 $xl $yn
             via2 $xl $yf
-            vline metal3 $xl $yn [expr {$side * ($load_bottom + 0.3)}] 0.5
+            vline metal3 $xl $yn $yf 0.5
+            via3 $xl $yf
+            set tab [expr {$side * ($load_bottom - 0.6)}]
+            vline metal4 $xl $yf $tab 0.4
+            via3 $xl $tab
+            vline metal3 $xl $tab [expr {$side * ($load_bottom + 0.3)}] 0.5
 
             set frame [list 0 0 1 $side]
             mim xcl_${cell}_$side $load_cap $plate_x $load_centre
@@ -680,13 +693,11 @@ if {[catch {
     set track_left [tcl::mathfunc::min {*}[lmap net $nodes {lindex $span($net) 0}]]
     set vctrl_x [expr {$track_left - 1.0}]
     set port_x [expr {$vctrl_x - 1.0}]
-    set reach_x [expr {[tcl::mathfunc::max {*}[dict get $reach vctrl]] + 0.2}]
+    set reach_x [expr {[tcl::mathfunc::max {*}[dict get $reach vctrl]] + 0.25}]
     foreach side {1 -1} {
-        hline metal1 [expr {$vctrl_x - 0.2}] $reach_x [track_y vctrl $side] $track_width
+        hline metal3 [expr {$vctrl_x - 0.15}] $reach_x [expr {$side * $vctrl_y}] 0.3
     }
-    vline metal2 $vctrl_x [track_y vctrl -1] [track_y vctrl 1] 0.26
-    via1 $vctrl_x [track_y vctrl 1]
-    via1 $vctrl_x [track_y vctrl -1]
+    vline metal3 $vctrl_x [expr {-$vctrl_y - 0.15}] [expr {$vctrl_y + 0.15}] 0.3
     hline metal1 [expr {[tcl::mathfunc::min {*}[dict get $reach en_b]] - 0.2}] \
         [expr {[tcl::mathfunc::max {*}[dict get $reach en_b]] + 0.2}] [track_y en_b 1] $track_width
     hline metal1 [expr {$port_x - 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $reach en]] + 0.2}] \
@@ -726,7 +737,7 @@ if {[catch {
 
     # ports on metal
     foreach net $nodes { pin $net metal1 [expr {[lindex $span($net) 0] + 0.2}] [track_y $net [side_of $net]] }
-    pin vctrl metal1 [expr {$vctrl_x - 0.1}] [track_y vctrl 1]
+    pin vctrl metal3 $vctrl_x $vctrl_y
     pin en metal1 $port_x [track_y en -1]
     foreach bit {0 1 2 3} { pin b$bit metal1 [expr {$edge_left - 0.6}] [expr {$bank_row + [bit_y $bit]}] }
     pin vdd metal1 [expr {$port_x + 0.2}] $p_rail
