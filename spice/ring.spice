@@ -1,9 +1,9 @@
 .subckt ninring_ring vctrl en b0 b1 b2 b3 p1 n1 p2 n2 p3 n3 vdd vss
 
-* delay cells, last stage crossed into the first
-x1 n3 p3 p1 n1 vctrl vdd vss ninring_delay_cell
-x2 p1 n1 p2 n2 vctrl vdd vss ninring_delay_cell
-x3 p2 n2 p3 n3 vctrl vdd vss ninring_delay_cell
+* delay cells, each fed through its own input gates
+x1 in1p in1n p1 n1 vctrl vdd vss ninring_delay_cell
+x2 in2p in2n p2 n2 vctrl vdd vss ninring_delay_cell
+x3 in3p in3n p3 n3 vctrl vdd vss ninring_delay_cell
 
 * band capacitors
 xbank_p1 p1 b0 b1 b2 b3 vdd vss ninring_cap_bank
@@ -14,34 +14,54 @@ xbank_p3 p3 b0 b1 b2 b3 vdd vss ninring_cap_bank
 xbank_n3 n3 b0 b1 b2 b3 vdd vss ninring_cap_bank
 
 * enable complement
-xmen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives two small gates
-xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nfet
+xmen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives two gate pairs and a hold gate
+xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; twice the nfet
 
-* start devices
-* While en is low, p1 is pulled low and n1 high against the first stage, which leaves
-* every stage at p low and n high. Each must overpower the inverter that it fights.
-xhold_p1 p1 en_b vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 ; beats the inverter pfet twice its width
-xhold_n1 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18 ; four times the inverter nfet that it fights, holds n1 above mid-rail at ss cold
+* input gates, last stage crossed into the first
+* Only the gates into the first stage open with en. While they are off, nothing drives in1p and in1n,
+* so the hold devices below set the start state without fighting any output.
+xgate_1p_n n3 en in1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a few tens of ps into the next gates
+xgate_1p_p n3 en_b in1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet
+xgate_1n_n p3 en in1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xgate_1p_n
+xgate_1n_p p3 en_b in1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xgate_1p_p
+xgate_2p_n p1 vdd in2p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, as xgate_1p_n
+xgate_2p_p p1 vss in2p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_p
+xgate_2n_n n1 vdd in2n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, as xgate_1p_n
+xgate_2n_p n1 vss in2n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_p
+xgate_3p_n p2 vdd in3p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, as xgate_1p_n
+xgate_3p_p p2 vss in3p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_p
+xgate_3n_n n2 vdd in3n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, as xgate_1p_n
+xgate_3n_p n2 vss in3n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_p
 
-* dummies, so every node carries one start nfet and one start pfet
-xdum_p1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18 ; as xhold_n1, held off
-xdum_n1 n1 vss vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 ; as xhold_p1, held off
-xdumn_p2 p2 vss vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 ; as xhold_p1, held off
-xdump_p2 p2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18 ; as xhold_n1, held off
-xdumn_n2 n2 vss vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 ; as xhold_p1, held off
-xdump_n2 n2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18 ; as xhold_n1, held off
-xdumn_p3 p3 vss vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 ; as xhold_p1, held off
-xdump_p3 p3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18 ; as xhold_n1, held off
-xdumn_n3 n3 vss vss vss sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 ; as xhold_p1, held off
-xdump_n3 n3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 ad=2.842 as=2.842 pd=20.18 ps=20.18 ; as xhold_n1, held off
+* start state, in1p high and in1n low, so every stage waits with p high and n low
+xhold_1p in1p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nothing else drives in1p while en is low
+xhold_1n in1n en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1p
+
+* hold dummies, held off, so every input node carries one of each
+xdump_1n in1n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1p
+xdumn_1p in1p vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1n
+xdump_2p in2p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1p
+xdumn_2p in2p vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1n
+xdump_2n in2n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1p
+xdumn_2n in2n vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1n
+xdump_3p in3p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1p
+xdumn_3p in3p vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1n
+xdump_3n in3n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1p
+xdumn_3n in3n vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1n
 
 * estimated wire loads, feedback folded so every node matches
-cw_p1 p1 vss 4f
-cw_n1 n1 vss 4f
-cw_p2 p2 vss 4f
-cw_n2 n2 vss 4f
-cw_p3 p3 vss 4f
-cw_n3 n3 vss 4f
-cw_en_b en_b vss 1f
+cw_p1 p1 vss 3f
+cw_n1 n1 vss 3f
+cw_p2 p2 vss 3f
+cw_n2 n2 vss 3f
+cw_p3 p3 vss 3f
+cw_n3 n3 vss 3f
+cw_in1p in1p vss 1f
+cw_in1n in1n vss 1f
+cw_in2p in2p vss 1f
+cw_in2n in2n vss 1f
+cw_in3p in3p vss 1f
+cw_in3n in3n vss 1f
+cw_en_b en_b vss 2f
 
 .ends ninring_ring
