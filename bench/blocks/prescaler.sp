@@ -6,13 +6,15 @@ ninring_prescaler: division from 0.14 GHz up, power at 480 MHz, start from any s
 
 .param vdd=1.8 fclk=480e6 start=0
 .param s1=0 s2=0 s3=0 s4=0 s5=0 s6=0
+.param held=0 count=0
 
 * supplies, the divider on its own
 vdd vdd 0 {vdd}
 vpre vpre 0 {vdd}
 
 * clock through 50 ohm and a kit inverter, clk_out buffer alongside
-vclk source 0 pulse(0 {vdd} {0.25/fclk} {min(100p, 0.1/fclk)} {min(100p, 0.1/fclk)} {0.5/fclk-min(100p, 0.1/fclk)} {1/fclk})
+* A count above zero stops the source after that many pulses, with clk then held at the inverse of held.
+vclk source 0 pulse({held*vdd} {(1-held)*vdd} {0.25/fclk} {min(100p, 0.1/fclk)} {min(100p, 0.1/fclk)} {0.5/fclk-min(100p, 0.1/fclk)} {1/fclk} {count})
 rclk source drive 50
 xdrive drive 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
 xclkout clk 0 0 vdd vdd clk_out sky130_fd_sc_hd__clkbuf_4
@@ -144,6 +146,25 @@ while state < 64
 end
 let start_states_failed = states_failed
 
+* supply for 1 s with the clock stopped, after ten cycles at 480 MHz
+alterparam start=0
+alterparam count=10
+let stopped_high_ua = -1
+let stopped_low_ua = -1
+foreach level 0 1
+  alterparam held=$level
+  reset
+  tran 1m 1
+  meas tran stopped_current avg i(vpre) from=0.9 to=1
+  if $level = 0
+    let stopped_high_ua = -1e6*stopped_current
+  else
+    let stopped_low_ua = -1e6*stopped_current
+  end
+  destroy all
+end
+
 print divides_at_140mhz fmax_ghz power_mw start_states_failed
+print stopped_high_ua stopped_low_ua
 .endc
 .end
