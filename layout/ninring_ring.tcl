@@ -317,13 +317,11 @@ proc side_of {net} {
     return 0
 }
 
+# en and en_b use the feedback node's slot, left of where its track begins
 proc track_y {net side} {
-    set slot [lsearch $::tracks $net]
-    if {$slot < 0} {
-        if {[regexp {^[pn]([123])$} $net -> cell]} { set slot [lsearch $::tracks ring$cell] }
-        if {$net in {en en_b}} { set slot [lsearch $::tracks ring3] }
-    }
-    expr {$side * ($::channel_y + $slot * $::track_pitch)}
+    set cell 3
+    regexp {^[pn]([123])$} $net -> cell
+    expr {$side * ($::channel_y + [lsearch $::tracks ring$cell] * $::track_pitch)}
 }
 
 proc touch {net x} {
@@ -333,9 +331,7 @@ proc touch {net x} {
 
 # global wiring
 proc to_track {net x y} {
-    set side [side_of $net]
-    if {$side == 0} { set side [expr {$y > 0 ? 1 : -1}] }
-    drop $x $y [track_y $net $side]
+    drop $x $y [track_y $net [side_of $net]]
     touch $net $x
 }
 
@@ -615,8 +611,9 @@ if {[catch {
     set strip_right [expr {$first_cell + 3 * $cell_width + $column_gap}]
 
     # load capacitors
-    # The coupling drain joins the tuning pfet's outer far strip on metal3 and goes on up to
-    # the bottom plate. The node rises on metal4 into the top-plate strip.
+    # The coupling drain joins the tuning pfet's outer far strip on metal3 and reaches the
+    # bottom plate on metal4, over the vctrl line. The node rises on metal4 into the top-plate
+    # strip.
     set load_bottom [expr {$p_rail + 1.0}]
     set load_centre [expr {$load_bottom + $load_cap / 2.0 + 0.2}]
     set load_strip [expr {$load_cap / 2.0 - 0.2}]
@@ -652,15 +649,19 @@ if {[catch {
 
     # banks beyond the load capacitors, the outer two facing the middle one
     # Each node leaves its load capacitor's strip at the far end and steps sideways to the
-    # bank's entry between two dummies.
+    # bank's entry, the gap after the given column of the first dummy row. Plates of
+    # different nets keep 1.34 um from each other's capm.
     set s_rail 0
+    set unit_right [expr {$unit_cap / 2.0 + 1.66}]
+    set unit_left [expr {$unit_cap / 2.0 + 0.2}]
     set load_top [expr {$load_centre + $load_cap / 2.0 + 0.2}]
     set bank_row [expr {$load_top + 1.54 + $unit_cap / 2.0 + 0.2}]
     set jog_y [expr {$load_top + 0.77}]
     set bank_left 1e9
     set bank_right -1e9
-    foreach cell {1 2 3} plate_x $plates jog $bank_jog mirror {1 -1 -1} first {-21.905 -15.855 -21.905} {
+    foreach cell {1 2 3} plate_x $plates jog $bank_jog mirror {1 -1 -1} gap {3 2 3} {
         set entry [expr {$plate_x + $jog}]
+        set first [expr {-($gap * $unit_pitch_x + $unit_right + ($unit_pitch_x - $unit_right - $unit_left) / 2.0)}]
         foreach side {1 -1} {
             set frame [list $entry [expr {$side * $bank_row}] $mirror $side]
             lassign [bank ${cell}_$side $first] low high
