@@ -1,5 +1,5 @@
 ninring phase noise at 1 MHz offset, an estimate from .noise of one delay cell
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "$ROOT/spice/delay_cell.spice"
 .include "$ROOT/spice/cap_bank.spice"
 .include "$ROOT/spice/d2s.spice"

@@ -1,6 +1,6 @@
 ninring tuning of all 16 bands at control of 0.2 V, a third of the supply and 1.0 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "$ROOT/spice/delay_cell.spice"
 .include "$ROOT/spice/cap_bank.spice"
 .include "$ROOT/spice/d2s.spice"
@@ -8,6 +8,10 @@ ninring tuning of all 16 bands at control of 0.2 V, a third of the supply and 1.
 .include "$ROOT/spice/ring.spice"
 
 .param vdd=1.8
+
+* extraction allowance on every ring node, none unless set
+* 21.8f is 8% of the 273 fF that a node carries at mid code.
+.param allowance=0
 
 vdd vdd 0 {vdd}
 
@@ -36,6 +40,12 @@ xclkload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
 xdiv clk_out clk_div4 vdd 0 ninring_prescaler
 xdivload clk_div4 0 0 vdd vdd div_clock sky130_fd_sc_hd__clkbuf_1
 cw_clk clk_out 0 3f
+cextra_p1 p1 0 {allowance + 1e-18}
+cextra_n1 n1 0 {allowance + 1e-18}
+cextra_p2 p2 0 {allowance + 1e-18}
+cextra_n2 n2 0 {allowance + 1e-18}
+cextra_p3 p3 0 {allowance + 1e-18}
+cextra_n3 n3 0 {allowance + 1e-18}
 
 .control
 set num_threads=1

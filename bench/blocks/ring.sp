@@ -1,5 +1,5 @@
 ninring_ring: band frequency against vctrl, stage phase and ring power at a forced band
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include ../../spice/delay_cell.spice
 .include ../../spice/cap_bank.spice
 .include ../../spice/d2s.spice
