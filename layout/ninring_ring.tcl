@@ -1,17 +1,21 @@
 # device sizes: model, finger width, length, fingers
-set inverter_n  {nfet_01v8 1.225 0.15 2}
-set inverter_p  {pfet_01v8 2.45  0.15 2}
-set coupling_n  {nfet_01v8 1.19  0.15 4}
-set tuning_p    {pfet_01v8 2.75  0.15 6}
-set start_n     {nfet_01v8 1.225 0.15 2}
-set start_p     {pfet_01v8 2.45  0.15 4}
-set enable_n    {nfet_01v8 0.42  0.15 1}
-set enable_p    {pfet_01v8 0.84  0.15 1}
+set inverter_n  {nfet_01v8_lvt 1.15 0.35 2}
+set inverter_p  {pfet_01v8_lvt 2.65 0.35 2}
+set feed_n      {nfet_01v8 1.4  0.15 1}
+set feed_p      {pfet_01v8 2.8  0.15 2}
+set coupling_n  {nfet_01v8 1.1  0.15 3}
+set tuning_p    {pfet_01v8 2.875 0.15 8}
+set gate_n      {nfet_01v8 1.0  0.15 2}
+set gate_p      {pfet_01v8 2.0  0.15 2}
+set hold_n      {nfet_01v8 0.42 0.15 1}
+set hold_p      {pfet_01v8 0.42 0.15 1}
+set enable_n    {nfet_01v8 0.84 0.15 1}
+set enable_p    {pfet_01v8 1.68 0.15 1}
 
 # bank: switch widths per bit, drawn as one finger per unit of weight
 set switch_w    {0.91 1.83 3.66 7.31}
 set unit_cap    2.97
-set load_cap    18.0
+set load_cap    15.0
 
 # Magic counts metal4 over metal3 under a MIM top plate as capacitance in parallel with the
 # capacitor, so every top-plate contact is the narrowest strip that the generator draws. The
@@ -33,17 +37,15 @@ set bank_core {
 set column_gap   0.6
 set track_pitch  0.8
 set track_width  0.14
-set tracks       {ring3 ring1 ring2}
+set tracks       {ring3 ring1 ring2 own other}
 set unit_pitch_x 6.05
 set unit_pitch_y 4.6
 
-# load capacitor plate centre of each cell from its branch column, and the step from there to
-# its bank's entry
-set load_offset  {-11.595 -2.965 7.3}
-set bank_jog     {-0.75 -0.75 0.75}
+# step from each node's load capacitor to its bank's entry
+set bank_jog     {-2.65 -2.65 2.65}
 
 # extra track length of each cell's nodes, which evens out their extracted capacitance
-set track_extra  {0 3.5 0}
+set track_extra  {0 0 0}
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir/parts
@@ -230,16 +232,23 @@ proc mos_part {size {facing 0}} {
 # The near strap (odd strips) faces away from the rail. The gate rows are joined beyond the
 # last strip. Returns the pads in the frame it was drawn in: near strap centre, far strips,
 # and the gate pads on the near and far side.
-proc mos {name size x rail_y facing {ends 0}} {
+# With cover "ends" the straps land where the generator put the finger metal, on fingers of
+# 1 um or more, where the two ends lie far enough apart. With cover
+# "gate" both straps face away from the rail, the far one 0.5 um further in, so that both of an
+# input gate's nets leave towards the channel.
+proc mos {name size x rail_y facing {cover full}} {
     lassign $size model w
-    if {$w < 0.8} { set ends 0 }
-    lassign [mos_part $size [expr {$ends ? $facing : 0}]] def width height xs top pad_x1 pad_low pad_high odd even
+    if {$w < 0.8 || ($cover eq "ends" && $w < 1.0)} { set cover full }
+    lassign [mos_part $size [expr {$cover eq "ends" ? $facing : 0}]] def width height xs top pad_x1 pad_low pad_high odd even
     set y [expr {$rail_y + $facing * $height / 2.0}]
     place $def $name $x $y
 
-    if {$ends} {
+    if {$cover eq "ends"} {
         set near_y [expr {round(($y + $odd) * 200.0) / 200.0}]
         set far_y [expr {round(($y + $even) * 200.0) / 200.0}]
+    } elseif {$cover eq "gate"} {
+        set near_y [expr {$y + $facing * ($top - 0.2)}]
+        set far_y [expr {$near_y - $facing * 0.5}]
     } elseif {$w < 0.8} {
         set near_y $y
         set far_y $y
@@ -277,14 +286,17 @@ proc mos {name size x rail_y facing {ends 0}} {
     set centre [lindex $near [expr {([llength $near] - 1) / 2}]]
     return [dict create near [list $centre $near_y] far [list $far $far_y] \
         gate_near [list $gate_x [expr {$y + $facing * $gate_dy}]] \
-        gate_far [list $gate_x [expr {$y - $facing * $gate_dy}]]]
+        gate_far [list $gate_x [expr {$y - $facing * $gate_dy}]] \
+        bar [list [expr {$x + $pad_x1}] [expr {($pad_high - $pad_low) / 2.0}]] \
+        edge [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]] \
+        rim [list $x [expr {$rail_y + $facing * ($height - 0.265)}]]]
 }
 
 # pads of a half cell, from its own frame to the global one
 proc flip {pads side} {
     dict map {key value} $pads {
         lassign $value x y
-        list $x [expr {$side * $y}]
+        if {$key in {bar edge}} { list $x $y } else { list $x [expr {$side * $y}] }
     }
 }
 
@@ -310,138 +322,199 @@ proc mim {name size x y {cover ""}} {
 }
 
 # tracks
-# Every net with a track has one per half; the ring nodes keep to their driver's half.
+# A ring node keeps to its driver's half. Each half also has a track for its own input and one
+# for the input that its gate drives into the other half, which en and en_b share in the first
+# cell.
 proc side_of {net} {
-    if {[regexp {^p[123]$|^en_b$} $net]} { return 1 }
-    if {[regexp {^n[123]$|^en$} $net]} { return -1 }
+    if {[regexp {^p[123]$} $net]} { return 1 }
+    if {[regexp {^n[123]$} $net]} { return -1 }
     return 0
 }
 
-# en and en_b use the feedback node's slot, left of where its track begins
 proc track_y {net side} {
-    set cell 3
-    regexp {^[pn]([123])$} $net -> cell
-    expr {$side * ($::channel_y + [lsearch $::tracks ring$cell] * $::track_pitch)}
+    if {[regexp {^[pn]([123])$} $net -> cell]} {
+        set slot ring$cell
+    } elseif {$net in {en en_b}} {
+        set slot other
+    } elseif {[regexp {^in[123]([pn])$} $net -> half]} {
+        set slot [expr {($half eq "p") == ($side < 0) ? "own" : "other"}]
+    }
+    expr {$side * ($::channel_y + [lsearch $::tracks $slot] * $::track_pitch)}
 }
 
-proc touch {net x} {
-    if {[side_of $net] == 0 && $net ne "vctrl"} { return }
-    dict lappend ::reach $net $x
-}
+proc touch {net side x} { dict lappend ::reach "$net $side" $x }
 
-# global wiring
-proc to_track {net x y} {
-    drop $x $y [track_y $net [side_of $net]]
-    touch $net $x
+proc to_track {net side x y} {
+    drop $x $y [track_y $net $side]
+    touch $net $side $x
 }
 
 # A track in the other half is reached on metal4 over the axis. The lane stands beside the
 # pad, because the mirrored crossing of the other half lands at the same x.
-proc cross {net x y lane} {
+proc cross {net from x y lane} {
     set xv [expr {$x + $lane}]
-    set yt [track_y $net [side_of $net]]
+    set yt [track_y $net $from]
     stack $xv $yt
     vline metal4 $xv $yt $y 0.4
     via3 $xv $y
     hline metal3 [expr {min($x, $xv) - 0.25}] [expr {max($x, $xv) + 0.25}] $y 0.5
     via2 $x $y
-    touch $net $xv
+    touch $net $from $xv
 }
 
-# one gate or strap: to its own half's track, over the axis, or to the rail
-proc hook {net pad side lane rail_y} {
-    lassign $pad x y
-    if {$net in {vss vdd}} {
-        drop $x $y $rail_y
-    } elseif {[side_of $net] == $side} {
-        to_track $net $x $y
-    } else {
-        cross $net $x $y $lane
+# track to track on metal4 over the axis
+proc hop {net from to x} {
+    set y1 [track_y $net $from]
+    set y2 [track_y $net $to]
+    stack $x $y1
+    vline metal4 $x $y1 $y2 0.4
+    stack $x $y2
+    touch $net $from $x
+    touch $net $to $x
+}
+
+# tie of a column's two near straps, or gate pads, onto a track of this half
+proc tie {net side x y1 y2} {
+    vline metal2 $x $y1 $y2 0.26
+    if {$net ne ""} {
+        via1 $x [track_y $net $side]
+        touch $net $side $x
     }
+}
+
+proc rails {pads rail} {
+    lassign [dict get $pads far] xs y
+    foreach x $xs { drop $x $y $rail }
 }
 
 # one half cell
-# Columns are {kind nfet pfet}, each device as {size near gate far}. Devices stand on the
-# axis rail and the vdd rail of the half and face the channel between them. The inverter and
-# start columns tie their two near straps, and the inverter its two gates, with one m2 line
-# across the channel. Crossing lanes keep the mirrored halves apart.
-proc half {cell side x columns} {
+# Columns from the left: branch (coupling nfet under the tuning pfet), feed inverter,
+# inverter, hold devices, input gate. Nets: out, other (the other half's output), in (this
+# half's input), feed, load; gate_from and gate_to are the ring node and input net of the
+# input gate, and gate_n, gate_p, hold_n, hold_p the gate nets of the last two columns.
+proc half {cell side left nets} {
     global frame p_rail
-    set pads {}
-    foreach column $columns {
-        lassign $column kind n p
-        set width [column_width [list [lindex $n 0] [lindex $p 0]]]
+    dict with nets {}
+    set rail_n 0
+    set rail_p [expr {$side * $p_rail}]
+    set columns [list branch $::coupling_n $::tuning_p ends \
+                      feed $::feed_n $::feed_p ends \
+                      inverter $::inverter_n $::inverter_p ends \
+                      hold $::hold_n $::hold_p ends \
+                      gate $::gate_n $::gate_p gate]
+    set x $left
+    foreach {kind n p cover} $columns {
+        set width [column_width [list $n $p]]
         set centre [expr {$x + $width / 2.0}]
         set frame [list 0 0 1 $side]
-        set pads_n [flip [mos x${kind}_n_${cell}_$side [lindex $n 0] $centre 0 1 1] $side]
-        set pads_p [flip [mos x${kind}_p_${cell}_$side [lindex $p 0] $centre $p_rail -1 1] $side]
+        dict set pads $kind n [flip [mos x${kind}_n_${cell}_$side $n $centre 0 1 $cover] $side]
+        dict set pads $kind p [flip [mos x${kind}_p_${cell}_$side $p $centre $p_rail -1 $cover] $side]
         set frame {0 0 1 1}
-        dict set pads $kind [list $centre $pads_n $pads_p]
+        dict set pads $kind x $centre
         set x [expr {$x + $width + $::column_gap}]
+    }
+    dict with pads {}
 
-        lassign $n - near_n gate_n far_n
-        lassign $p - near_p gate_p far_p
-        set rail_n 0
-        set rail_p [expr {$side * $p_rail}]
-        set lane_gate [expr {$side > 0 ? 0.35 : 1.15}]
-        if {$kind eq "inverter"} { set lane_gate [expr {$side > 0 ? 0.5 : 1.3}] }
+    # branch: coupling gate from the other half, tuning gate from vctrl over the pfet row
+    lassign [dict get $branch n gate_far] xg yg
+    cross $other [expr {-$side}] $xg $yg [expr {$side > 0 ? 0.35 : 1.15}]
+    rails [dict get $branch n] $rail_n
+    lassign [dict get $branch p gate_far] xg yg
+    via2 $xg $yg
+    vline metal3 $xg $yg [expr {$side * $::vctrl_y}] 0.5
+    touch vctrl $side $xg
 
-        # near straps
-        if {$near_n eq $near_p && [side_of $near_n] == $side} {
-            lassign [dict get $pads_n near] xn yn
-            lassign [dict get $pads_p near] - yp
-            vline metal2 $xn $yn $yp 0.26
-            via1 $xn [track_y $near_n $side]
-            touch $near_n $xn
+    # load: coupling drain to the tuning pfet's outer far strip on metal3, on to the plate on metal4
+    lassign [dict get $branch n near] xn yn
+    lassign [dict get $branch p far] xs yf
+    set xl [lindex $xs 0]
+    hline metal2 [expr {$xl - 0.19}] [expr {$xn + 0.13}] $yn 0.32
+    via2 $xl $yn
+    via2 $xl $yf
+    vline metal3 $xl $yn $yf 0.5
+    via3 $xl $yf
+    dict set ::load_tie $cell $side [list $xl $yf]
+
+    # feed: both near straps, then along the pfet row to the tuning pfet's source strap
+    lassign [dict get $feed n near] xf yn
+    lassign [dict get $feed p near] - yp
+    tie "" $side $xf $yn $yp
+    lassign [dict get $branch p near] xt yt
+    hline metal2 $xt [expr {$xf + 0.13}] $yt 0.32
+    vline metal2 $xf $yt $yp 0.26
+    rails [dict get $feed n] $rail_n
+    rails [dict get $feed p] $rail_p
+    lassign [dict get $feed n gate_near] xg yn
+    lassign [dict get $feed p gate_near] - yp
+    tie $in $side $xg $yn $yp
+
+    # inverter
+    lassign [dict get $inverter n near] xi yn
+    lassign [dict get $inverter p near] - yp
+    tie $out $side $xi $yn $yp
+    rails [dict get $inverter n] $rail_n
+    rails [dict get $inverter p] $rail_p
+    lassign [dict get $inverter n gate_near] xg yn
+    lassign [dict get $inverter p gate_near] - yp
+    tie $in $side $xg $yn $yp
+
+    # hold devices on this half's input
+    lassign [dict get $hold n near] xh yn
+    lassign [dict get $hold p near] - yp
+    tie $in $side $xh $yn $yp
+    rails [dict get $hold n] $rail_n
+    rails [dict get $hold p] $rail_p
+    foreach g [list $hold_n $hold_p] device {n p} rail [list $rail_n $rail_p] {
+        if {$g in {vss vdd}} {
+            lassign [dict get $hold $device gate_far] xg yg
+            drop $xg $yg $rail
         } else {
-            if {$near_n ni {"" load}} { hook $near_n [dict get $pads_n near] $side 0 $rail_n }
-            if {$near_p ni {"" load}} {
-                lassign [dict get $pads_p near] xp yp
-                if {[side_of $near_p] != $side} {
-                    set xp [expr {$centre + ($side > 0 ? -0.5 : 0.5)}]
-                    cross $near_p $xp $yp 0
-                } else {
-                    hook $near_p [list $xp $yp] $side 0 $rail_p
-                }
-            }
+            lassign [dict get $hold $device gate_near] xg yg
+            to_track $g $side $xg $yg
         }
+    }
+    dict set ::gap_x $cell [expr {([lindex [dict get $inverter n edge] 1] + [lindex [dict get $hold n edge] 0]) / 2.0}]
 
-        # gates
-        if {$kind eq "inverter" || $kind eq "enable"} {
-            lassign [dict get $pads_n gate_near] xg yn
-            lassign [dict get $pads_p gate_near] - yp
-            vline metal2 $xg $yn $yp 0.26
-            if {[side_of $gate_n] == $side} {
-                via1 $xg [track_y $gate_n $side]
-                touch $gate_n $xg
+    # input gate: ring node on the middle strips, its input net on the outer ones
+    lassign [dict get $gate n near] xq yn
+    lassign [dict get $gate p near] - yp
+    tie $gate_from $side $xq $yn $yp
+    lassign [dict get $gate n far] xs yn
+    lassign [dict get $gate p far] - yp
+    set xo [lindex $xs end]
+    tie $gate_to $side $xo $yn $yp
+
+    # input gate controls; the pfet's gate bar is carried past its outer strip for a second pad
+    lassign [dict get $gate p bar] bar_x bar_half
+    lassign [dict get $gate p gate_near] - yg
+    set xb [expr {$bar_x - 0.35}]
+    rect metal1 [expr {$xb - 0.13}] [expr {$yg - $bar_half}] [expr {$bar_x + 0.05}] [expr {$yg + $bar_half}]
+    via1 $xb $yg
+    if {$gate_n eq "vdd"} {
+        # always on: the nfet's gate goes across the channel to the pfet's guard ring and the
+        # pfet's gate to the nfet's
+        lassign [dict get $gate n gate_near] xg yn
+        lassign [dict get $gate p rim] - yr
+        tie "" $side $xg $yn $yr
+        via1 $xg $yr
+        lassign [dict get $gate n rim] - yr
+        tie "" $side $xb $yg $yr
+        via1 $xb $yr
+    } else {
+        foreach g [list $gate_n $gate_p] device {n p} {
+            set home [expr {$g eq "en" ? -1 : 1}]
+            lassign [dict get $gate $device gate_near] xg yn
+            if {$home == $side} {
+                to_track $g $side $xg $yn
+            } elseif {$device eq "n"} {
+                lassign [dict get $gate n gate_far] xg yf
+                cross $g $home $xg $yf 0.635
             } else {
-                cross $gate_n {*}[dict get $pads_n gate_far] $lane_gate
-            }
-        } else {
-            foreach g [list $gate_n $gate_p] pads_g [list $pads_n $pads_p] rail [list $rail_n $rail_p] {
-                if {$g eq "vctrl"} {
-                    lassign [dict get $pads_g gate_far] xg yg
-                    via2 $xg $yg
-                    vline metal3 $xg $yg [expr {$side * $::vctrl_y}] 0.5
-                    touch vctrl $xg
-                } elseif {$g in {vss vdd}} {
-                    hook $g [dict get $pads_g gate_far] $side 0 $rail
-                } elseif {[side_of $g] == $side} {
-                    hook $g [dict get $pads_g gate_near] $side 0 $rail
-                } else {
-                    hook $g [dict get $pads_g gate_far] $side $lane_gate $rail
-                }
-            }
-        }
-
-        # far straps
-        foreach f [list $far_n $far_p] pads_f [list $pads_n $pads_p] rail [list $rail_n $rail_p] {
-            if {$f in {vss vdd}} {
-                lassign [dict get $pads_f far] xs y
-                foreach xf $xs { drop $xf $y $rail }
+                cross $g $home $xb $yg 0
             }
         }
     }
+    dict set ::gate_x $cell $side [list [dict get $gate x] $xo]
     return $pads
 }
 
@@ -554,12 +627,19 @@ proc bank {tag first_column} {
     lmap v [list $low $high] {gx $v}
 }
 
+
+
 proc bit_y {bit} { expr {$::s_rail + 1.1 + $bit * $::track_pitch} }
 
 proc pin {name layer x y} {
     box values [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
     label $name c $layer
     port make
+}
+
+proc span {key} {
+    set xs [dict get $::reach $key]
+    list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
 }
 
 # A failed step must stop the build, since Magic would otherwise go on and write a partial GDS.
@@ -569,8 +649,8 @@ if {[catch {
     set reach {}
 
     # rows and channel
-    set n_height [row_height [list $inverter_n $coupling_n $start_n $enable_n]]
-    set p_height [row_height [list $inverter_p $tuning_p $start_p $enable_p]]
+    set n_height [row_height [list $inverter_n $feed_n $coupling_n $gate_n $hold_n $enable_n]]
+    set p_height [row_height [list $inverter_p $feed_p $tuning_p $gate_p $hold_p $enable_p]]
     set channel_gap 0.35
     set channel_y [expr {$n_height + $channel_gap}]
     set p_rail [expr {$channel_y + $track_pitch * ([llength $tracks] - 1) + $channel_gap + $p_height}]
@@ -578,59 +658,63 @@ if {[catch {
     # vctrl runs on metal3 along the rail side of each pfet row, clear of the load ties' vias
     set vctrl_y [expr {$p_rail - 0.55}]
 
-    # column widths
+    # enable inverter at the left end of the upper half; en reaches its gate over the axis
     set enable_width [column_width [list $enable_n $enable_p]]
-    set branch_width [column_width [list $coupling_n $tuning_p]]
-    set cell_width [expr {[column_width [list $inverter_n $inverter_p]] + $branch_width \
-                          + [column_width [list $start_n $start_p]] + 3 * $column_gap}]
-
-    # enable inverter, upper half only
-    set x $column_gap
-    half 0 1 $x [list [list enable [list $enable_n en_b en vss] [list $enable_p en_b en vdd]]]
+    set x [expr {$column_gap + $enable_width / 2.0}]
+    set pads_n [mos xenable_n $enable_n $x 0 1 ends]
+    set pads_p [mos xenable_p $enable_p $x $p_rail -1 ends]
+    lassign [dict get $pads_n near] xe yn
+    lassign [dict get $pads_p near] - yp
+    tie en_b 1 $xe $yn $yp
+    rails $pads_n 0
+    rails $pads_p $p_rail
+    lassign [dict get $pads_n gate_near] xg yn
+    lassign [dict get $pads_p gate_near] - yp
+    tie "" 1 $xg $yn $yp
+    lassign [dict get $pads_n gate_far] xg yg
+    cross en -1 $xg $yg 0.35
     set strip_left 0.0
-    set first_cell [expr {$x + $enable_width + $column_gap}]
+    set first_cell [expr {2 * $column_gap + $enable_width}]
 
     # three cells, last stage crossed into the first
-    set inputs {{n3 p3} {p1 n1} {p2 n2}}
-    set branch_x {}
-    foreach cell {1 2 3} {
-        lassign [lindex $inputs [expr {$cell - 1}]] inp inn
+    set cell_width 0
+    foreach {n p} [list $coupling_n $tuning_p $feed_n $feed_p $inverter_n $inverter_p $hold_n $hold_p $gate_n $gate_p] {
+        set cell_width [expr {$cell_width + [column_width [list $n $p]] + $column_gap}]
+    }
+    foreach cell {1 2 3} previous {3 1 2} {
         set left [expr {$first_cell + ($cell - 1) * $cell_width}]
-        lappend branch_x [expr {$left + [column_width [list $start_n $start_p]] + $column_gap + $branch_width / 2.0}]
         foreach side {1 -1} out [list p$cell n$cell] other [list n$cell p$cell] \
-                in [list $inn $inp] input [list $inp $inn] {
-            set start_gate_n [expr {$cell == 1 && $side > 0 ? "en_b" : "vss"}]
-            set start_gate_p [expr {$cell == 1 && $side < 0 ? "en" : "vdd"}]
-            set pads [half $cell $side $left [list \
-                [list start [list $start_n $out $start_gate_n vss] [list $start_p $out $start_gate_p vdd]] \
-                [list branch [list $coupling_n load $other vss] [list $tuning_p $input vctrl load]] \
-                [list inverter [list $inverter_n $out $in vss] [list $inverter_p $out $in vdd]]]]
-            dict set branch_pads $cell $side [dict get $pads branch]
+                in [list in${cell}n in${cell}p] from [list p$previous n$previous] \
+                to [list [expr {$cell == 1 ? "in1n" : "in${cell}p"}] [expr {$cell == 1 ? "in1p" : "in${cell}n"}]] {
+            set first [expr {$cell == 1}]
+            set nets [dict create out $out other $other in $in gate_from $from gate_to $to \
+                gate_n [expr {$first ? "en" : "vdd"}] gate_p [expr {$first ? "en_b" : "vss"}] \
+                hold_n [expr {$first && $side > 0 ? "en_b" : "vss"}] \
+                hold_p [expr {$first && $side < 0 ? "en" : "vdd"}]]
+            dict set cell_pads $cell $side [half $cell $side $left $nets]
         }
     }
-    set strip_right [expr {$first_cell + 3 * $cell_width + $column_gap}]
+    set strip_right [expr {$first_cell + 3 * $cell_width}]
 
-    # load capacitors
-    # The coupling drain joins the tuning pfet's outer far strip on metal3 and reaches the
-    # bottom plate on metal4, over the vctrl line. The node rises on metal4 into the top-plate
-    # strip.
+    # each later cell's inputs cross the axis from the gate that drives them
+    foreach cell {2 3} {
+        set x [dict get $gap_x $cell]
+        hop in${cell}p 1 -1 $x
+        hop in${cell}n -1 1 [expr {$x + 0.8}]
+    }
+
+    # load capacitors, one above each cell's upper half and one below its lower half
+    # The node rises on metal4 from its track into the top-plate strip, beside the coupling lane.
     set load_bottom [expr {$p_rail + 1.0}]
     set load_centre [expr {$load_bottom + $load_cap / 2.0 + 0.2}]
     set load_strip [expr {$load_cap / 2.0 - 0.2}]
     set plates {}
-    foreach cell {1 2 3} offset $load_offset {
-        set plate_x [expr {[lindex $branch_x [expr {$cell - 1}]] + $offset}]
+    foreach cell {1 2 3} {
+        lassign [dict get $cell_pads $cell 1 branch n gate_far] xg
+        set plate_x [expr {$xg + 1.15}]
         lappend plates $plate_x
         foreach side {1 -1} node [list p$cell n$cell] {
-            lassign [dict get $branch_pads $cell $side] centre pads_n pads_p
-            lassign [dict get $pads_n near] xn yn
-            lassign [dict get $pads_p far] xs yf
-            set xl [lindex $xs 0]
-            hline metal2 [expr {$xl - 0.19}] [expr {$xn + 0.13}] $yn 0.32
-            via2 $xl $yn
-            via2 $xl $yf
-            vline metal3 $xl $yn $yf 0.5
-            via3 $xl $yf
+            lassign [dict get $load_tie $cell $side] xl yf
             set tab [expr {$side * ($load_bottom - 0.6)}]
             vline metal4 $xl $yf $tab 0.4
             via3 $xl $tab
@@ -643,7 +727,7 @@ if {[catch {
             set yt [track_y $node $side]
             stack $plate_x $yt
             vline metal4 $plate_x $yt [expr {$side * ($load_centre - $load_strip + 0.2)}] 0.4
-            touch $node $plate_x
+            touch $node $side $plate_x
         }
     }
 
@@ -673,13 +757,11 @@ if {[catch {
         }
     }
 
-    # tracks
-    # The ring nodes' tracks are stretched to one length, so every node carries the same wire.
+    # ring node tracks, stretched to one length so every node carries the same wire
     set nodes {p1 n1 p2 n2 p3 n3}
     set length 0
     foreach net $nodes {
-        set xs [dict get $reach $net]
-        set span($net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+        set span($net) [span "$net [side_of $net]"]
         set length [expr {max($length, [lindex $span($net) 1] - [lindex $span($net) 0])}]
     }
     set node_right [tcl::mathfunc::max {*}[lmap net $nodes {lindex $span($net) 1}]]
@@ -691,18 +773,23 @@ if {[catch {
         set span($net) [list $a $b]
         hline metal1 $a $b [track_y $net [side_of $net]] $track_width
     }
+
+    # input, enable and vctrl lines
     set track_left [tcl::mathfunc::min {*}[lmap net $nodes {lindex $span($net) 0}]]
-    set vctrl_x [expr {$track_left - 1.0}]
+    set vctrl_x [expr {min($track_left, 0.0) - 1.0}]
     set port_x [expr {$vctrl_x - 1.0}]
-    set reach_x [expr {[tcl::mathfunc::max {*}[dict get $reach vctrl]] + 0.25}]
-    foreach side {1 -1} {
-        hline metal3 [expr {$vctrl_x - 0.15}] $reach_x [expr {$side * $vctrl_y}] 0.3
+    dict for {key xs} $reach {
+        lassign $key net side
+        if {$net in $nodes} { continue }
+        lassign [span $key] a b
+        if {$net eq "vctrl"} {
+            hline metal3 [expr {$vctrl_x - 0.15}] [expr {$b + 0.05}] [expr {$side * $vctrl_y}] 0.3
+            continue
+        }
+        if {$net eq "en"} { set a [expr {$port_x - 0.2}] }
+        hline metal1 $a $b [track_y $net $side] $track_width
     }
     vline metal3 $vctrl_x [expr {-$vctrl_y - 0.15}] [expr {$vctrl_y + 0.15}] 0.3
-    hline metal1 [expr {[tcl::mathfunc::min {*}[dict get $reach en_b]] - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}[dict get $reach en_b]] + 0.2}] [track_y en_b 1] $track_width
-    hline metal1 [expr {$port_x - 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $reach en]] + 0.2}] \
-        [track_y en -1] $track_width
 
     # rails and wells
     set edge_left [expr {min($bank_left, $port_x) - 1.5}]
