@@ -37,7 +37,7 @@ set bank_core {
 set column_gap   0.6
 set track_pitch  0.8
 set track_width  0.14
-set tracks       {ring3 ring1 ring2 own other}
+set tracks       {own other ring3 ring1 ring2}
 set unit_pitch_x 6.05
 set unit_pitch_y 4.6
 
