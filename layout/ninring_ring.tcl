@@ -37,7 +37,7 @@ set bank_core {
 set column_gap   0.6
 set track_pitch  0.8
 set track_width  0.14
-set tracks       {own other ring3 ring1 ring2}
+set tracks       {own ring3 ring1 ring2}
 set unit_pitch_x 6.05
 set unit_pitch_y 4.6
 
@@ -322,9 +322,8 @@ proc mim {name size x y {cover ""}} {
 }
 
 # tracks
-# A ring node keeps to its driver's half. Each half also has a track for its own input and one
-# for the input that its gate drives into the other half, which en and en_b share in the first
-# cell.
+# A ring node keeps to its driver's half, and each half has a track for its own input. en and
+# en_b use the middle cell's slot, whose node never reaches the first cell.
 proc side_of {net} {
     if {[regexp {^p[123]$} $net]} { return 1 }
     if {[regexp {^n[123]$} $net]} { return -1 }
@@ -335,9 +334,11 @@ proc track_y {net side} {
     if {[regexp {^[pn]([123])$} $net -> cell]} {
         set slot ring$cell
     } elseif {$net in {en en_b}} {
-        set slot other
-    } elseif {[regexp {^in[123]([pn])$} $net -> half]} {
-        set slot [expr {($half eq "p") == ($side < 0) ? "own" : "other"}]
+        set slot ring2
+    } elseif {[regexp {^in[123]([pn])$} $net -> half] && ($half eq "p") == ($side < 0)} {
+        set slot own
+    } else {
+        error "$net has no track in half $side"
     }
     expr {$side * ($::channel_y + [lsearch $::tracks $slot] * $::track_pitch)}
 }
@@ -362,15 +363,16 @@ proc cross {net from x y lane} {
     touch $net $from $xv
 }
 
-# track to track on metal4 over the axis
-proc hop {net from to x} {
-    set y1 [track_y $net $from]
-    set y2 [track_y $net $to]
-    stack $x $y1
-    vline metal4 $x $y1 $y2 0.4
-    stack $x $y2
-    touch $net $from $x
-    touch $net $to $x
+# from an m2 tie at (x, y) to the other half's input track on metal4, through a lane at x_lane
+proc leap {net side x y x_lane} {
+    via2 $x $y
+    via3 $x $y
+    hline metal3 [expr {min($x, $x_lane) - 0.25}] [expr {max($x, $x_lane) + 0.25}] $y 0.5
+    via3 $x_lane $y
+    set yt [track_y $net [expr {-$side}]]
+    vline metal4 $x_lane $y $yt 0.4
+    stack $x_lane $yt
+    touch $net [expr {-$side}] $x_lane
 }
 
 # tie of a column's two near straps, or gate pads, onto a track of this half
@@ -473,7 +475,6 @@ proc half {cell side left nets} {
             to_track $g $side $xg $yg
         }
     }
-    dict set ::gap_x $cell [expr {([lindex [dict get $inverter n edge] 1] + [lindex [dict get $hold n edge] 0]) / 2.0}]
 
     # input gate: ring node on the middle strips, its input net on the outer ones
     lassign [dict get $gate n near] xq yn
@@ -482,7 +483,12 @@ proc half {cell side left nets} {
     lassign [dict get $gate n far] xs yn
     lassign [dict get $gate p far] - yp
     set xo [lindex $xs end]
-    tie $gate_to $side $xo $yn $yp
+    if {$gate_to eq $in} {
+        tie $in $side $xo $yn $yp
+    } else {
+        tie "" $side $xo $yn $yp
+        dict set ::input_tie $cell $side $xo
+    }
 
     # input gate controls; the pfet's gate bar is carried past its outer strip for a second pad
     lassign [dict get $gate p bar] bar_x bar_half
@@ -697,10 +703,13 @@ if {[catch {
     set strip_right [expr {$first_cell + 3 * $cell_width}]
 
     # each later cell's inputs cross the axis from the gate that drives them
+    # The two crossings of a cell start midway between the second and third tracks and step
+    # 1.8 and 2.6 um left, so that they pass each other over the axis.
+    set leap_y [expr {$channel_y + 1.5 * $track_pitch}]
     foreach cell {2 3} {
-        set x [dict get $gap_x $cell]
-        hop in${cell}p 1 -1 $x
-        hop in${cell}n -1 1 [expr {$x + 0.8}]
+        set x [dict get $input_tie $cell 1]
+        leap in${cell}p 1 $x $leap_y [expr {$x - 1.8}]
+        leap in${cell}n -1 $x [expr {-$leap_y}] [expr {$x - 2.6}]
     }
 
     # load capacitors, one above each cell's upper half and one below its lower half
@@ -772,6 +781,9 @@ if {[catch {
         set a [expr {$b - $stretch}]
         set span($net) [list $a $b]
         hline metal1 $a $b [track_y $net [side_of $net]] $track_width
+    }
+    foreach net {en_b en} side {1 -1} node {p2 n2} {
+        if {[lindex [span "$net $side"] 1] + 0.3 > [lindex $span($node) 0]} { error "$net runs into $node" }
     }
 
     # input, enable and vctrl lines
