@@ -44,9 +44,6 @@ set unit_pitch_y 4.6
 # step from each node's load capacitor to its bank's entry
 set bank_jog     {-2.65 -2.65 2.65}
 
-# extra track length of each cell's nodes, which evens out their extracted capacitance
-set track_extra  {0 0 0}
-
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out_dir/parts
 addpath $out_dir/parts
@@ -288,7 +285,6 @@ proc mos {name size x rail_y facing {cover full}} {
         gate_near [list $gate_x [expr {$y + $facing * $gate_dy}]] \
         gate_far [list $gate_x [expr {$y - $facing * $gate_dy}]] \
         bar [list [expr {$x + $pad_x1}] [expr {($pad_high - $pad_low) / 2.0}]] \
-        edge [list [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]] \
         rim [list $x [expr {$rail_y + $facing * ($height - 0.265)}]]]
 }
 
@@ -296,7 +292,7 @@ proc mos {name size x rail_y facing {cover full}} {
 proc flip {pads side} {
     dict map {key value} $pads {
         lassign $value x y
-        if {$key in {bar edge}} { list $x $y } else { list $x [expr {$side * $y}] }
+        if {$key eq "bar"} { list $x $y } else { list $x [expr {$side * $y}] }
     }
 }
 
@@ -776,9 +772,8 @@ if {[catch {
     set node_right [tcl::mathfunc::max {*}[lmap net $nodes {lindex $span($net) 1}]]
     foreach net $nodes {
         lassign $span($net) a b
-        set stretch [expr {$length + [lindex $track_extra [expr {[string index $net 1] - 1}]]}]
-        set b [expr {min($node_right, $a + $stretch)}]
-        set a [expr {$b - $stretch}]
+        set b [expr {min($node_right, $a + $length)}]
+        set a [expr {$b - $length}]
         set span($net) [list $a $b]
         hline metal1 $a $b [track_y $net [side_of $net]] $track_width
     }

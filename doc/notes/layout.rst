@@ -1,56 +1,68 @@
 Drawn ring core
 ===============
 
-The core ninring_ring (three delay cells, six banks, the enable inverter and the
-start devices) is drawn by the Magic script in layout/. Every device is an
-instance of the kit's own generator, and the script only places the instances
-and draws the wiring. ``make gds`` writes the GDS to build/layout, and ``make
-layout-png`` redraws doc/layout.png from it. Every size is a variable at the top
-of the script.
+The core ninring_ring (three delay cells, six banks, the input gates, the hold
+devices and the enable inverter) is drawn by the Magic script in layout/. Every
+device is an instance of the kit's own generator, and the script only places the
+instances and draws the wiring. ``make gds`` writes the GDS to build/layout, and
+``make layout-png`` redraws doc/layout.png from it. Every size is a variable at
+the top of the script.
 
 Floorplan
 ---------
 
-The core is 99.5 um wide and 140.7 um high (13,994 um²). The transistors of all
-three cells stand in one strip across the middle, about 42 um long and 22 um
-high, with the enable inverter at its left end. The load capacitors and banks of
-the p nodes lie above the strip and those of the n nodes below it, so each ring
-node stays short and the MIM arrays keep clear of the transistors.
+The core is 96.9 um wide and 136.9 um high (13,263 um²). The transistors of all
+three cells stand in one strip across the middle, 59.8 um long and 24.3 um high,
+with the enable inverter at its left end and the cells at an 18.83 um pitch. The
+load capacitors and banks of the p nodes lie above the strip and those of the n
+nodes below it.
 
 Each cell is two halves mirrored about the strip's centre line, which carries the
 vss rail. The half above the line drives p and the half below drives n. From the
 centre line outward, a half contains:
 
 - the nfet row,
-- the channel, with one track for each of the half's three ring nodes,
+- the channel, with the half's input track and one track for each of its three
+  ring nodes,
 - the pfet row, with vctrl on metal3 along its rail side,
 - the vdd rail.
 
-The transistors of a half stand in three columns: the start device or its dummy,
-then the coupling nfet under the tuning pfet, then the inverter. The coupling
-nfet is drawn as four fingers so that every nfet has the same height. The
-coupling drain meets the tuning pfet's drain strap on metal3, and the pair goes
-on to the load capacitor's bottom plate on metal4.
+The transistors of a half stand in five columns:
+
+==========  ============================  ============================
+Column      nfet                          pfet
+==========  ============================  ============================
+Branch      coupling, 3 fingers           tuning, 8 fingers
+Feed        feed inverter                 feed inverter
+Inverter    inverter                      inverter
+Hold        hold device or its dummy      hold device or its dummy
+Gate        input gate                    input gate
+==========  ============================  ============================
+
+The coupling drain meets the tuning pfet's drain strap on metal3 and goes on to
+the load capacitor's bottom plate on metal4. The feed inverter's drain runs along
+the pfet row to the tuning pfet's source strap.
 
 A ring node runs on its track in its driver's half. It reaches the coupling gate
-of the other half and the next cell's inverter gates on metal4 across the centre
-line. In the first cell the crossing reaches the tuning pfet's source instead,
-because the last stage is crossed into the first. The two mirrored crossings of
-a column stand side by side. The feedback nodes p3 and n3 have the tracks next to
-the nfet rows, where their longer crossings are shortest. en and en_b share the
-feedback node's slot to the left of the first cell.
+of the other half on metal4 across the centre line, and the input gate of the
+next cell in its own half. Each input gate carries its ring node on its middle
+fingers and its input net on the outer ones, both strapped towards the channel.
+In the second and third cells the input gate drives the other half's input, which
+crosses the centre line on metal4. In the first cell the input gate drives its
+own half's input, because the last stage is crossed into the first. The mirrored
+crossings of a column stand side by side. en and en_b use the middle cell's track
+slot inside the first cell. The gates of the input gates that are always on are
+tied across the channel to the guard ring of the device opposite.
 
-Every node's track is stretched to the length of the feedback node's track
-(33.3 um), and the middle cell's tracks by a further 3.5 um, so that every ring
-node extracts alike.
+The column order makes the three nodes span about the same length, and every
+node's track is stretched to the longest one (32.0 um).
 
 Load capacitors and banks
 -------------------------
 
-The three load capacitors of each side stand in a row at a 21.2 um pitch next to
-the vdd rail. Each node rises on metal4 into its load capacitor's top contact,
-leaves it at the far end, and steps 0.75 um sideways into its bank between two
-dummy units.
+Each cell has its load capacitors directly above and below it. Each node rises on
+metal4 into its load capacitor's top contact, leaves it at the far end, and steps
+2.65 um sideways into its bank between two dummy units.
 
 Each node's bank is one array of 7 rows of 5 units (2.97 um, 6.05 by 4.6 um
 pitch). The outer ring holds 20 dummy units with both plates on vss. The core of
@@ -76,10 +88,10 @@ middle one.
 Every MIM top contact is the narrowest strip that the generator draws, on the
 plate's west edge for the bank units and in the middle for the load capacitors.
 Magic counts metal4 over metal3 under a top plate as capacitance in parallel
-with the capacitor, so a full contact would add 7% to each unit and 4.5% to
-each load capacitor. The ring transistors carry finger metal only at the end
-where their strap lands, which keeps the coupling between neighbouring fingers
-low.
+with the capacitor, so a full contact would add 7% to each unit and about 5% to
+each load capacitor. Ring transistors with fingers of 1 um or more carry finger
+metal only at the end where their strap lands, which keeps the coupling between
+neighbouring fingers low.
 
 Taps
 ----
@@ -93,8 +105,8 @@ the core.
 Checks
 ------
 
-The checks were run on the layout at commit dfbda85, against the netlists of
-the ring, the delay cell and the bank committed at a93a889 with their estimated
+The checks were run on the layout at commit 43c393a, against the netlists of the
+ring, the delay cell and the bank committed at 60b1b71 with their estimated
 wire-load capacitors left out, because LVS refuses ideal elements. That
 configuration is otherwise the drawn core's configuration. The startup bench in
 it is the committed one with its bottom-plate probes renamed to the flat names
@@ -105,17 +117,17 @@ Check                           Result
 ==============================  ==============================================
 DRC, Magic full rules           0 errors
 DRC, the kit's KLayout deck     0 errors, one thread
-LVS                             match, 158 devices and 14 ports
-Extraction                      capacitance only, 726 fF of wiring in all
-Startup bench, tt_27C_1v80      met, phase error 7.64°, start 2.22 ns
-Startup bench, ss_n40C_1v62     met, phase error 1.98°, start 2.64 ns
-Startup bench, ff_85C_1v98      met, phase error 9.01°, start 1.78 ns
+LVS                             match, 182 devices and 14 ports
+Extraction                      capacitance only, 816 fF of wiring in all
+Startup bench, tt_27C_1v80      met, phase error 1.87°, start 2.02 ns
+Startup bench, ss_n40C_1v62     met, phase error 0.98°, start 3.12 ns
+Startup bench, ff_85C_1v98      met, phase error 2.79°, start 1.50 ns
 ==============================  ==============================================
 
 The DRC, LVS and extraction figures come from ``signoff run`` with ``--only
 drc,lvs,pex``, and the startup figures from ``signoff sim`` of the startup bench
 on the extracted core, one corner each, without mismatch samples. On the
-schematic with its wire loads the same bench gives 7.98°, 2.02° and 3.96°.
+schematic with its wire loads the same bench gives 2.22°, 1.18° and 3.39°.
 
 Capacitance per node
 --------------------
@@ -127,18 +139,31 @@ over metal3 that Magic counts under the node's own top plates.
 ====  ======  ===========  ==========  =====
 Node  Wiring  Bank plates  Load plate  Total
 ====  ======  ===========  ==========  =====
-p1    23.91   9.34         3.14        36.39
-n1    23.92   9.34         3.14        36.40
-p2    23.64   9.13         3.35        36.12
-n2    23.44   9.13         3.36        35.93
-p3    24.18   9.34         3.17        36.68
-n3    23.93   9.34         3.17        36.43
+p1    17.07   9.34         2.76        29.16
+n1    17.04   9.34         2.76        29.14
+p2    16.35   9.13         2.76        28.24
+n2    16.39   9.13         2.77        28.29
+p3    16.48   9.34         2.80        28.62
+n3    16.56   9.34         2.81        28.70
 ====  ======  ===========  ==========  =====
 
-About 5.4 fF of each node's wiring lies inside the generated transistors
-(finger strips beside their neighbours and gate contacts beside the guard
-rings). Each loadn and loadp node carries 17.1 to 18.0 fF. The effect on
-frequency is described in the note on the drawn core's node load.
+About 2.4 fF of each node's wiring lies inside the generated transistors (the
+inverter's and the input gate's fingers beside their neighbours, and the
+coupling gate's contacts beside its guard ring), from the generated cells
+extracted alone. The other nets of a cell carry:
+
+==================================  =============  ================
+Net                                 Estimate (fF)  Extracted (fF)
+==================================  =============  ================
+in1p, in1n                          1              14.2 to 14.3
+in2p, in2n, in3p, in3n              1              15.5 to 16.1
+feedn, feedp                        1              5.1 to 5.3
+loadn, loadp                        6.3            15.8 to 16.2
+==================================  =============  ================
+
+The first cell's inputs are lighter because its input gates stand in the same
+half as the inputs that they drive. Both halves of a cell carry the same load.
+The effect on frequency is described in the note on the drawn core's node load.
 
 Not run
 -------
