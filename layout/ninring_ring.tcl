@@ -12,9 +12,12 @@ set hold_p      {pfet_01v8 0.42 0.15 1}
 set enable_n    {nfet_01v8 0.84 0.15 1}
 set enable_p    {pfet_01v8 1.68 0.15 1}
 
-# bank: switch widths per bit, drawn as one finger per unit of weight
-set switch_w    {0.91 1.83 3.66 7.31}
-set unit_cap    2.97
+# bank: switch widths and fingers per bit, and the leakers
+set switch_w    {0.65 1.3 2.6 5.2}
+set switch_nf   {1 1 2 4}
+set leakers     {{pfet_01v8_lvt 0.42 0.35 1} {pfet_01v8_lvt 0.84 0.35 1} {pfet_01v8_lvt 1.68 0.35 1}
+                 {pfet_01v8_lvt 1.68 0.35 2}}
+set unit_cap    2.45
 set load_cap    15.0
 
 # Magic counts metal4 over metal3 under a MIM top plate as capacitance in parallel with the
@@ -22,7 +25,7 @@ set load_cap    15.0
 # bank units put theirs on the plate's west edge, where less of the plate lies beside it.
 set top_cover   1
 set unit_cover  +1
-set unit_strip  -1.125
+set unit_strip  -0.865
 
 # common-centroid core, the row nearest the strip first; the digit is the bit of each unit
 set bank_core {
@@ -38,8 +41,8 @@ set column_gap   0.6
 set track_pitch  0.8
 set track_width  0.14
 set tracks       {own ring3 ring1 ring2}
-set unit_pitch_x 6.05
-set unit_pitch_y 4.6
+set unit_pitch_x 5.5
+set unit_pitch_y 4.05
 
 # step from each node's load capacitor to its bank's entry
 set bank_jog     {-2.65 -2.65 2.65}
@@ -564,33 +567,76 @@ proc bank {tag first_column} {
     hline metal4 [expr {min(0.0, [lindex $core_x 0]) - 0.165}] [expr {max(0.0, [lindex $core_x end]) + 0.165}] $join_y 0.33
     vline metal4 0 [expr {-$half_plate - 1.4}] [expr {$join_y + 0.165}] 0.4
 
-    # switches above the array, drains down to their bit's spine
-    set x [expr {[lindex $ux 0] + 1.0}]
-    set top [expr {[lindex $uy end] + $left + 1.2}]
-    set switches {}
-    set highest 0
-    foreach weight {1 2 4 8} bit {0 1 2 3} {
-        set finger [expr {round([lindex $switch_w $bit] / $weight * 200.0) / 200.0}]
-        set size [list nfet_01v8 $finger 0.15 $weight]
-        lassign [mos_part $size] def width height
-        set highest [expr {max($highest, $height)}]
-        lappend switches $bit $size [expr {$x + $width / 2.0}] $height
-        set x [expr {$x + $width + 0.6}]
+    # leakers and switches above the array
+    # Each bit's spine runs up the left side of its leaker to its switch. The leakers hang from
+    # their own vdd rail with their drains towards the array, and the switches from the vss rail
+    # beyond it.
+    set lk_height [row_height $::leakers]
+    set sw_sizes {}
+    foreach nf $::switch_nf bit {0 1 2 3} {
+        set finger [expr {round([lindex $switch_w $bit] / $nf * 200.0) / 200.0}]
+        lappend sw_sizes [list nfet_01v8 $finger 0.15 $nf]
     }
-    set s_rail [expr {max($s_rail, $top + $highest)}]
+    set sw_height [row_height $sw_sizes]
+    set v_rail [expr {[lindex $uy end] + $left + 1.3 + $lk_height}]
+    set s_rail [expr {max($s_rail, $v_rail + 1.1 + $sw_height)}]
+    set foot [expr {$v_rail - 0.7}]
     set spine {}
-    foreach {bit size x height} $switches {
-        set pads [mos xs${bit}_$tag $size $x $s_rail -1]
-        lassign [dict get $pads far] xs y
-        foreach xf $xs { drop $xf $y $s_rail }
-        lassign [dict get $pads gate_far] gate_x gate_y
+    set lk_right [expr {[lindex $ux 0]}]
+    set sw_right [expr {[lindex $ux 0] - $left}]
+    foreach bit {0 1 2 3} lk $::leakers sw $sw_sizes {
+        lassign [mos_part $lk] - lk_w
+        lassign [mos_part $sw] - sw_w - xs
+        set near {}
+        foreach v $xs i [lsearch -all $xs *] { if {$i % 2} { lappend near $v } }
+        set offset [lindex $near [expr {([llength $near] - 1) / 2}]]
+        set sx [expr {max($lk_right + 0.5, $sw_right + 0.3 + $offset + $sw_w / 2.0)}]
+        set lk_pads [mos xk${bit}_$tag $lk [expr {$sx + 0.5 + $lk_w / 2.0}] $v_rail -1 ends]
+        set sw_pads [mos xs${bit}_$tag $sw [expr {$sx - $offset}] $s_rail -1]
+        rails $sw_pads $s_rail
+        lassign [dict get $sw_pads gate_far] gate_x gate_y
         drop $gate_x $gate_y [bit_y $bit]
-        lassign [dict get $pads near] sx sy
-        set foot [expr {$s_rail - $height - 0.35}]
+        lassign [dict get $sw_pads near] - sy
         vline metal2 $sx $foot $sy 0.26
         via1 $sx $foot
+        lassign [dict get $lk_pads gate_far] gate_x gate_y
+        drop $gate_x $gate_y $v_rail
+        lassign [dict get $lk_pads far] xs_far yf
+        hline metal2 [expr {$sx - 0.13}] [expr {[lindex $xs_far end] + 0.13}] $yf 0.32
+        via1 $sx $yf
         dict set spine $bit [list $sx $foot]
+        dict set drains $bit [dict get $lk_pads near]
+        set lk_right [expr {$sx + 0.5 + $lk_w}]
+        set sw_right [expr {$sx - $offset + $sw_w / 2.0}]
     }
+    set ::v_rail $v_rail
+    rect nwell [expr {[lindex $ux 0] + 0.5}] [expr {$v_rail - $lk_height}] $lk_right $v_rail
+
+    # node to the leaker drains, through the top dummy row
+    set bar_y [expr {[lindex $uy end] + $left + 0.6}]
+    set xs_drain {}
+    dict for {bit drain} $drains {
+        lassign $drain xd yd
+        via2 $xd $yd
+        via3 $xd $yd
+        vline metal4 $xd $yd $bar_y 0.4
+        lappend xs_drain $xd
+    }
+    set centre [expr {([tcl::mathfunc::min {*}$xs_drain] + [tcl::mathfunc::max {*}$xs_drain]) / 2.0}]
+    set best 1e9
+    for {set c 0} {$c < $columns - 1} {incr c} {
+        set gx [expr {[lindex $ux $c] + $right + ($unit_pitch_x - $right - $left) / 2.0}]
+        if {abs($gx - $centre) < abs($best - $centre)} { set best $gx }
+    }
+    set x_gap $best
+    hline metal4 [expr {min($x_gap, [tcl::mathfunc::min {*}$xs_drain]) - 0.2}] \
+        [expr {max($x_gap, [tcl::mathfunc::max {*}$xs_drain]) + 0.2}] $bar_y 0.4
+    set cap_y [expr {[lindex $uy end-1] + $unit_pitch_y / 2.0}]
+    vline metal4 $x_gap $cap_y $bar_y 0.4
+    set bus_x [lindex $core_x 0]
+    foreach x $core_x { if {abs($x - $x_gap) < abs($bus_x - $x_gap)} { set bus_x $x } }
+    vline metal4 $bus_x [lindex $uy end-1] [expr {$cap_y + 0.2}] 0.33
+    hline metal4 [expr {min($bus_x, $x_gap) - 0.2}] [expr {max($bus_x, $x_gap) + 0.2}] $cap_y 0.4
 
     # bottom plates: via2 beside each unit, one m2 bus per row slot, one m1 spine per bit
     set lowest {}
@@ -817,6 +863,17 @@ if {[catch {
     vline metal2 $vdd_x [expr {-$p_rail}] $p_rail 0.26
     via1 $vdd_x $p_rail
     via1 $vdd_x [expr {-$p_rail}]
+
+    # leaker rails, joined to the strip's vdd rails at the right edge
+    set strap_x [expr {$edge_right - 1.2}]
+    set leak_y [expr {$bank_row + $v_rail}]
+    foreach side {1 -1} {
+        rect metal1 $edge_left [expr {$side * ($leak_y - 0.38)}] $edge_right [expr {$side * ($leak_y + 0.5)}]
+        rect metal1 $vdd_x [expr {$side * ($p_rail - 0.38)}] [expr {$strap_x + 0.3}] [expr {$side * ($p_rail + 0.5)}]
+        via1 $strap_x [expr {$side * $leak_y}]
+        via1 $strap_x [expr {$side * $p_rail}]
+    }
+    vline metal2 $strap_x [expr {-$leak_y}] $leak_y 0.26
     set rail_y [expr {$bank_row + $s_rail}]
     foreach x [list [expr {$edge_left + 0.4}] [expr {$edge_right - 0.4}]] {
         vline metal2 $x [expr {-$rail_y}] $rail_y 0.26
