@@ -24,72 +24,67 @@ The transistors now stand in one short strip, with each cell's halves mirrored
 about the strip's centre line and the MIM arrays above and below it. The MIM top
 contacts are narrow strips, the ring transistors carry finger metal only where
 their straps land, and the channel holds only the input and node tracks. The
-floorplan is described in the note on the drawn ring core. The same floorplan was
-drawn first for the netlists of a93a889 (commit dfbda85) and then for those of
-60b1b71 (commit 43c393a), whose ring nodes no longer carry the start devices or
-the next cell's gates.
+floorplan is described in the note on the drawn ring core. It was drawn for three
+successive sets of netlists:
 
-=============================  ============  ============  ============
-Per ring node (fF)             93906b4       dfbda85       43c393a
-=============================  ============  ============  ============
-Wiring                         47            23.4 to 24.2  16.4 to 17.1
-Own top plates                 49.7          12.3 to 12.5  11.9 to 12.2
-Total                          95.9 to 97.6  35.9 to 36.7  28.2 to 29.2
-=============================  ============  ============  ============
+===========  ==========  ============  ============  ============
+Per ring     93906b4     dfbda85       43c393a       d92e0e9
+node (fF)    (945bd35)   (a93a889)     (60b1b71)     (143d101)
+===========  ==========  ============  ============  ============
+Wiring       47          23.4 to 24.2  16.4 to 17.1  19.9 to 20.6
+Own plates   49.7        12.3 to 12.5  11.9 to 12.2  11.5 to 11.7
+Total        95.9 to     35.9 to 36.7  28.2 to 29.2  31.4 to 32.3
+             97.6
+===========  ==========  ============  ============  ============
+
+The netlists of 60b1b71 take the start devices and the next cell's gates off the
+ring nodes, which brought the wiring within the 17 fF of the frequency plan. Those
+of 143d101 add a leaking pfet from each node to each of its bank's bottom plates,
+and the path to the four leakers adds about 3.5 fF to each node.
 
 The startup bench at tt_27C_1v80, band 8 and vctrl at one third of the supply
 was run by hand from the decks that ``signoff sim`` wrote, with the period of p3
-measured after the start. The schematic figures use the netlists of the same
-commit with their estimated wire loads.
+measured after the start. The schematic figures use the same netlists with their
+estimated wire loads. Frequencies are in MHz.
 
-===============  ===================  =========  =========
-Netlists         Layout               Schematic  Extracted
-===============  ===================  =========  =========
-945bd35          first draw, 93906b4  447.8      346.2
-a93a889          dfbda85              447.8      405.4
-60b1b71          43c393a              353.6      304.1
-===============  ===================  =========  =========
+===========  =======================  =========  =========
+Netlists     Layout                   Schematic  Extracted
+===========  =======================  =========  =========
+945bd35      first draw, 93906b4      447.8      346.2
+a93a889      dfbda85                  447.8      405.4
+60b1b71      43c393a                  353.6      304.1
+143d101      d92e0e9                  423.5      349.0
+===========  =======================  =========  =========
 
-Frequencies are in MHz. The netlists of 945bd35 and a93a889 are the same for the
-ring, the delay cell and the bank. The first draw ran 22.7% below its schematic. The
-current core runs 14.0% below its schematic although its ring nodes meet the
-17 fF of the frequency plan.
+The netlists of 945bd35 and a93a889 are the same for the ring, the delay cell and
+the bank. The first draw ran 22.7% below its schematic and the current core runs
+17.6% below its own.
 
 What remains
 ------------
 
-The other nets of the new cell now account for most of the difference. Each was
-raised on the schematic, alone, from its estimate to about its extracted value,
-at the same corner and band:
+The other nets of the cell and the bank now account for most of the difference.
+On the netlists of 143d101, each was raised on the schematic, alone, from its
+estimate to about its extracted value, at the same corner and band:
 
-==============================  ==================  ===============
-Net (estimate to extracted)     Frequency (MHz)     Change
-==============================  ==================  ===============
-None                            353.6
-Input nets, 1 to 16 fF          325.0               −8.1%
-Ring nodes, 9 fF more           342.7               −3.1%
-loadn and loadp, 6.3 to 16 fF   343.3               −2.9%
-feedn and feedp, 1 to 5.2 fF    352.3               −0.4%
-==============================  ==================  ===============
+==============================================  =========  ======
+Net, estimate to extracted                      MHz        Change
+==============================================  =========  ======
+None                                            423.5
+Input nets, 1 to 16 fF                          384.3      −9.3%
+Ring nodes, 12 fF more                          402.8      −4.9%
+Bottom plates, to their extracted values        406.6      −4.0%
+loadn and loadp, 6.3 to 16 fF                   408.6      −3.5%
+==============================================  =========  ======
 
 An input net carries the gates of the inverter and the feed inverter, the hold
 devices, the outer fingers of its input gate and, in the second and third cells,
 a crossing of the centre line. Most of its 14 to 16 fF is the metal of those
 devices and of their ties across the channel, not track length. The loadn and
 loadp nets carry about 5.5 fF of bottom plate over the substrate before any
-wiring, by the kit's metal3 area and fringe coefficients.
-
-The bank's bottom plates also extract above their estimates, mainly through the
-metal1 line from each bit's units up to its switch beyond the array:
-
-=====  ==============  =================
-Bit    Estimate (fF)   Extracted (fF)
-=====  ==============  =================
-0      1.95            6.4
-1      3.9             7.5
-2      7.8             12.1
-3      15.6            16.4
-=====  ==============  =================
+wiring, by the kit's metal3 area and fringe coefficients. The bottom plates reach
+their switches beyond the array through a metal1 line up the array, which also
+takes the leaker's source.
 
 A draw without the generators' guard rings, tried on the netlists of a93a889
 without its taps, gained only 1.8 fF per node before taps and was not kept.
