@@ -25,7 +25,7 @@ rhigh high_source high 50
 * enable for 40 ns, then off
 * The ring runs first so that the prescaler and the ring stop in states that the
 * circuit itself left. The run then lasts 1 s, because leakage moves the prescaler's
-* floating nodes for up to 100 ms at ss cold.
+* floating nodes slowly at ss cold.
 ven en_source 0 pwl(0 0 2n 0 2.1n {vdd} 42n {vdd} 42.1n 0)
 ren en_source en 50
 

@@ -88,9 +88,32 @@ The unpatched bench gives the same figures as before the change: 2.06 ns and
 7.98 degrees at tt_27C_1v80, 2.46 ns and 2.02 degrees at ss_n40C_1v62, and
 2.17 ns and 3.96 degrees at ff_85C_1v98.
 
-The start rule has no lower limit on the size of the swing. A steady
-oscillation of a few millivolts, or two in-phase halves at full swing whose
-edges are slightly skewed (their difference is a train of narrow full-height
-pulses), would still pass the start check. At ff_85C_1v98 the faulty ring gives
-``until`` only because its small swing is still dying away when the run ends.
-Neither case has been run as a test.
+A full peak was taken as a start
+--------------------------------
+
+The start rule judged only the peak of each half cycle, so a steady oscillation of a few tens of
+millivolts, or two in-phase halves whose edges are skewed (their difference is a train of narrow
+full-height pulses), passed the start check. With the measurement as it was before commit 97ac661, the
+unit case of a steady 50 mV sine started at 1.30 ns, and in-phase halves of 1.8 V skewed by 100 ps
+started at 1.04 ns.
+
+The measurement now also takes the held swing, the mean of ``|d|`` over the last four half cycles, and
+gives a start equal to ``until`` when it lies below ``least_swing``. A sine of amplitude A holds 2A/π.
+The startup bench sets ``least_swing`` to a quarter of the supply and prints the least held swing of the
+three stages as ``held_swing_v``. A missing, non-finite or non-positive ``least_swing`` is an input error.
+
+Figures from the startup bench (signoff sim, no mismatch samples, commit 97ac661), with the planted
+coupling fault applied to a copy:
+
+=============  ===============  ======================  ==================  ========================
+Corner         start_ns         held swing              start_ns, fault     held swing, fault
+=============  ===============  ======================  ==================  ========================
+tt_27C_1v80    2.06             1.19 V                  39.9                0.32 V
+ss_n40C_1v62   2.46             1.19 V                  40.0                none (no half cycles)
+ff_85C_1v98    2.17             1.13 V                  39.9                0.2 mV
+=============  ===============  ======================  ==================  ========================
+
+The unpatched start times and phases are unchanged, and the 20 mismatch samples at tt_27C_1v80 give
+the same figures as before (start 1.62 to 2.12 ns, phase 7.12 to 9.50 degrees, held swing 1.18 to
+1.19 V). With the fault, the beating swing at tt_27C_1v80 is now refused by the floor instead of
+starting at 34.1 ns.
