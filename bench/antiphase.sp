@@ -55,7 +55,6 @@ let worst_code = -1
 let step = 40p
 
 * ideal band at a third of the supply, by successive approximation over forced codes
-* Frequency falls with code, so the last kept trial and the one above it hold the nearest.
 let mid_scale = supply/3
 alter vcontrol dc = $&mid_scale
 let from = 10n
@@ -63,9 +62,11 @@ let until = 27n
 let code = 0
 let trial = 8
 let half = 8
+let ideal = -1
+let band_failed = 0
 let runs = 0
 while runs < 5
-  if trial < 0
+  if trial < 0 or band_failed
     break
   end
   let bit0 = supply*(trial - 2*floor(trial/2))
@@ -82,25 +83,11 @@ while runs < 5
   let failures = failures + frequency_failed
   let frequencies[trial] = frequency
   destroy all
+  .include "$ROOT/bench/lib/ideal_band.ngspice"
   let runs = runs + 1
-
-  if half > 0 and frequencies[trial] > target
-    let code = trial
-  end
-  let half = floor(half/2)
-  let trial = code + half
-  if half = 0
-    let trial = -1
-    if code = 0 and frequencies[0] = 0
-      let trial = 0
-    end
-  end
 end
-let ideal = code
-if code < 15
-  if abs(frequencies[code+1] - target) < abs(frequencies[code] - target)
-    let ideal = code + 1
-  end
+if ideal < 0
+  let failures = failures + 1
 end
 
 * 200 ns after enable on each band, the last 50 ns judged

@@ -100,6 +100,21 @@ foreach flag {flat_failed common_failed stop_failed} {
     near "$flag clear" $found $flag 0 0
 }
 
+# ideal band by successive approximation over made-up tables
+set found [measure::values [simulate ideal_band]]
+near "nearest above the last kept trial" $found above_code 11 0
+near "four trials" $found above_runs 4 0
+near "nearest is the last kept trial" $found kept_code 10 0
+near "every band fast" $found fast_code 15 0
+near "every band fast, four trials" $found fast_runs 4 0
+near "every band slow" $found slow_code 0 0
+near "every band slow, code 0 run last" $found slow_runs 5 0
+foreach flag {above_failed kept_failed fast_failed slow_failed} {
+    near "$flag clear" $found $flag 0 0
+}
+refused "trial without a frequency" [simulate ideal_band_dead] band_failed ideal
+refused "trial frequency not a number" [simulate ideal_band_garbled] band_failed ideal
+
 # frequency
 set found [measure::values [simulate frequency]]
 near "500 MHz" $found fast_mhz 500.0 0.05
