@@ -56,5 +56,23 @@ ss_85C_1v98_rclow      25.7 uA          9.4 uA
 =====================  ===============  ==============
 
 The prescaler alone therefore exceeds the 10 uA line at ff_85C_1v98 at either clock level, and at
-tt_27C_1v80 when the clock stops high, so the idle row cannot be met by the ring's rework alone. The prescaler's netlist has not been
-changed. Its dynamic nodes must be set to a rail while en is low, or its supply path cut.
+tt_27C_1v80 when the clock stops high, so the idle row cannot be met by the ring's rework alone.
+
+Fix
+---
+
+The analog top now feeds the prescaler through a 10 um pfet header that en turns off, with a 0.8 pF MIM
+on the switched rail for the prescaler's edges, and an nfet holds the prescaler's output low while it is
+off, so the clock buffer behind it sees a defined input. The prescaler's own netlist and ports are
+unchanged. With the ring of commit 232c95d, ``signoff sim`` of the idle bench gives:
+
+=============  ==========
+Corner         idle_ua
+=============  ==========
+tt_27C_1v80    0.058 uA
+ss_n40C_1v62   0.00019 uA
+ff_85C_1v98    8.12 uA
+=============  ==========
+
+At ff_85C_1v98 most of what remains is the leakage of the low-threshold ring inverters and of the kit's
+interface cells.
