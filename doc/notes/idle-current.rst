@@ -74,5 +74,4 @@ ss_n40C_1v62   0.00019 uA
 ff_85C_1v98    8.12 uA
 =============  ==========
 
-At ff_85C_1v98 most of what remains is the leakage of the low-threshold ring inverters and of the kit's
-interface cells.
+What remains at ff_85C_1v98 has not been split by block.
