@@ -29,13 +29,15 @@ xs3 bot3 b3 vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10
 
 * bottom-plate leakers
 * An off unit's bottom plate follows the node through the MIM, and without these the switch's
-* junction clamps it at -0.41 V at ff and 85 C. Each leaker is a low-threshold pfet held off between
+* junction clamps it at -0.42 V at ff and 85 C. Each leaker is a low-threshold pfet held off between
 * the node and the plate, and its leakage outruns the switch's, so the plate rides above the node's
 * low level and stays above +0.4 V there. Its gate sits on vdd, so it adds almost no capacitance.
-xk0 node vdd bot0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; leakage only, follows the bit's weight
-xk1 node vdd bot1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xk0
-xk2 node vdd bot2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; four times xk0
-xk3 node vdd bot3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; eight times xk0
+* The length is 1 um because at 0.35 um the leakers of units that are on drew 6 uA from high nodes
+* with en low at ff and 85 C.
+xk0 node vdd bot0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; leakage only, follows the bit's weight
+xk1 node vdd bot1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xk0
+xk2 node vdd bot2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; four times xk0
+xk3 node vdd bot3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; eight times xk0
 
 * bottom plates, 1.5 fF a unit with their wiring
 cw_bot0 bot0 vss 1.5f
