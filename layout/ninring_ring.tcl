@@ -15,8 +15,8 @@ set enable_p    {pfet_01v8 1.68 0.15 1}
 # bank: switch widths and fingers per bit, and the leakers
 set switch_w    {0.65 1.3 2.6 5.2}
 set switch_nf   {1 1 2 4}
-set leakers     {{pfet_01v8_lvt 0.42 0.35 1} {pfet_01v8_lvt 0.84 0.35 1} {pfet_01v8_lvt 1.68 0.35 1}
-                 {pfet_01v8_lvt 1.68 0.35 2}}
+set leakers     {{pfet_01v8_lvt 0.42 1 1} {pfet_01v8_lvt 0.84 1 1} {pfet_01v8_lvt 1.68 1 1}
+                 {pfet_01v8_lvt 1.68 1 2}}
 set unit_cap    2.45
 set load_cap    15.0
 
