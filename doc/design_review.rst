@@ -153,3 +153,146 @@ Findings of the project's own runs
        4d180bd).
      - Band 1 stands from a count of 44 (note on the choice when every trial is cleared).
      - freq_calibrated at ss_n40C_1v62, -40 °C: band 1, 457.8 MHz. Logic testbench group of 564 runs.
+
+Findings of the review of the first whole circuit
+-------------------------------------------------
+
+Unless a row says otherwise, the figures come from ``signoff run signoff/ninring.toml`` on the schematic
+at commit 6461cfb, with the reworked low-threshold delay cell, the start gates in front of the first
+stage and the 13.5 fF bank units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 22 20 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - With en low the ring drew 1.4 to 2.9 mA, because the start devices held p1 and n1 against the
+       first stage's inverters.
+     - serious
+     - Gates in front of the first stage open with en, and small hold devices set the inputs that
+       nothing else drives while they are off. The prescaler's supply is cut and its output held low
+       while en is low, because a stopped TSPC leaves dynamic nodes floating.
+     - The project's row idle_current (bench/idle.sp, 1 s transient, clamp divider taken off) at every
+       corner.
+     - Met. 0.025 uA at tt, 0.0002 uA at ss and 5.04 uA at ff_85C_1v98, against 10 uA. Before the
+       prescaler's supply was cut the ring alone was fixed and the IP still drew 16.0 and 55.7 uA at tt
+       and ff (note on the supply current with en low).
+   * - R2
+     - The tuning branch carried DC, contrary to its comment.
+     - minor
+     - The comment beside the reworked cell's tuning pfet states the DC (about 30 uA a half at tt and
+       mid-scale), and the ring's power includes it.
+     - The delay-cell study's stage and through-current columns (``make cell-study``).
+     - Stated in the netlist. The power row, which includes it, is 2.76 mW at tt.
+   * - R3
+     - The ring's swing at ff 85 °C stopped 0.13 V short of each rail.
+     - minor
+     - The low-threshold inverters drive every ring node.
+     - The startup bench prints the extremes of each ring node.
+     - 0.113 to 2.008 V at ff_85C_1v98 of 1.98 V, 0.053 to 1.836 V at tt and 0.018 to 1.660 V at ss
+       (``signoff sim`` at commit 2c11ce8).
+   * - R4
+     - Off bank units pulled their bottom plates below vss.
+     - minor
+     - A leaking pfet per bit from the bottom plate to vdd keeps the plate up while its switch is off.
+     - The startup bench prints the lowest bottom plate of the off units.
+     - +0.11 V at ff_85C_1v98 and +0.29 V at tt (met), but -0.52 V at ss_n40C_1v62, where the leakers are
+       weakest (``signoff sim`` at commit 2c11ce8). The finding's case, ff 85 °C, is met.
+   * - R5
+     - The clamp's comments gave on-resistances two to three times too low.
+     - minor
+     - Comments from each device's conductance at its corner.
+     - The clamp block bench prints each switch's on-resistance (``make blocks``).
+     - 0.87 kohm for the top switch, 0.40 kohm for the bottom one and 0.36 kohm for the gate at tt
+       (0.56 kohm at ss cold). The gate's pfet never conducts. Settling is unchanged.
+   * - R6
+     - The tuning pfet's own spread widened the ring's to 3.38 times and left 7.4% of fall at ss cold.
+     - serious
+     - Low-threshold inverters, whose slow extreme is ss hot, and a tuning pfet fed from its own feed
+       node. The bounded study compared the first cell and three arrangements, a positive-gain one
+       among them, and kept the one with the least spread.
+     - The delay-cell study table (``make cell-study``), the tuning rows at every corner and temperature
+       end, and freq_calibrated.
+     - Partly met. The band-0 spread fell from 2.85 to about 2.1 times in the study's sizing runs, and freq_calibrated
+       is met at every corner and temperature end, but the bank is still used from band 0 at ss to band
+       15 at ff, so nothing is left for extraction. tuning_fall is 8.4% at ss cold (listed in
+       signoff/pending).
+   * - R7
+     - The phase over mismatch held with 0.5° to spare.
+     - serious
+     - Inverters at L = 0.35 um with 0.8 um2 of gate, sized for matching.
+     - start_phase_mismatch at every corner; ``make startup-mismatch`` runs 100 samples at each corner.
+     - start_phase_mismatch is 3.04° at worst (ss_n40C_1v62), inside the 7° design goal. The 100-sample
+       target has not been run on the reworked cell.
+   * - R8
+     - Figures from several runs, a wrong block diagram and the kit's install path in decks.
+     - minor
+     - One named run for the README's table, the diagram redrawn from the netlist, $PDK_ROOT in every
+       deck, every tool listed.
+     - Reading; the decks run from a clean clone under CI.
+     - Done. The README's results come from the run named above.
+   * - R9
+     - The model has no time-step bound and its band law misses four bands away.
+     - serious
+     - A band law over all 16 bands and $bound_step, with per-corner cards.
+     - Not built yet.
+     - Open. The model is reworked once the core is extracted.
+   * - R10
+     - The model lacks the IP's pins and its supply current.
+     - minor
+     - The pins of ninring_vco, with the power row's supply current and the enable delay.
+     - Not built yet.
+     - Open, with R9.
+   * - R11
+     - The antiphase bench ran band 8 only, never the bands landed at the corners.
+     - serious
+     - The bench finds the ideal band by forced codes and runs it and its neighbours at 0.2 and 1.0 V.
+     - antiphase_lock (20 samples at each corner) and antiphase_lock_temperature (both temperature ends).
+     - Met. 3.51° at worst with mismatch and 0.53° at the temperature ends.
+   * - R12
+     - The plan's positive-gain example still had negative gain and drew DC.
+     - serious
+     - The study shows each arrangement's sign first and counts power and the current with en low.
+     - The sign, power and en-low columns of the delay-cell study.
+     - The positive-gain arrangement of the study (series) turns the sign, but no sizing of it met 15%
+       each way, so the kept cell is negative.
+   * - R13
+     - Loss of the differential mode where the pfet is strongest went unchecked.
+     - serious
+     - Phase over 200 ns at the landed bands and the decay of an in-phase start in the study, and the
+       antiphase rows on the landed bands.
+     - As R11, and the study's phase columns.
+     - Met on the antiphase rows (above).
+   * - R14
+     - Tuning was sized at band 7 while the fast extreme lands on bands 13 to 15.
+     - serious
+     - Rise and fall judged at the band each corner lands on and its neighbours.
+     - tuning_rise and tuning_fall at every corner and temperature end.
+     - Missed. The rise is 13.2 to 14.1% at 85 °C at every corner, and the fall 8.4% at ss cold (listed
+       in signoff/pending). The extracted core has not been run yet.
+   * - R15
+     - The spread budget left out the bank's own capacitor corners.
+     - serious
+     - The two-x bound with the capacitor corners and an 8% extraction allowance.
+     - Forced codes with 8% more node capacitance (the tuning deck's allowance option and the study).
+     - Missed. The slow extreme lands on band 0 on the schematic, and the extracted core lands on band 2
+       at tt (x = 0.073), so the bank must be re-sized on the extracted netlist (listed in
+       signoff/pending).
+   * - R16
+     - The model has no cal pin.
+     - minor
+     - The model's pins are ninring_vco's, cal among them.
+     - Not built yet.
+     - Open, with R9.
+   * - R17
+     - At band 15, ff 85 °C and 0.2 V the first ring left antiphase by 12°.
+     - serious
+     - The reworked cell, and the antiphase rows on the landed bands.
+     - As R11.
+     - Met. The first ring gave 12.27° there on the same bench; the reworked one gives 0.52°.

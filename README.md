@@ -22,39 +22,49 @@ rst_n ──► │ ninring_search (SAR, 78 cycles) │◄───────�
 
 The table gives the worst figure of each row of the specification over the corners and temperature
 ends that the row runs at. Every figure is from the schematic with estimated wire loads, from
-`signoff run signoff/ninring.toml` at commit 9d7054e. No layout has been
-drawn yet.
+`signoff run signoff/ninring.toml` at commit 6461cfb (the reworked low-threshold delay cell). The
+core is drawn and checked on its own (signoff/ring.toml), but the rows are not yet run on its
+extracted netlist.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt, frequency after calibration | 432 to 528 MHz | 482.6 MHz (band 7) | tt_27C_1v80 |
-| freq_calibrated | 432 to 528 MHz | 508.9 MHz (band 15); 457.8 MHz at ss_n40C_1v62, -40 °C (band 1) | ff_85C_1v98, 85 °C |
-| search_code | at most 1 | 0 | every corner |
+| function_tt, frequency after calibration | 432 to 528 MHz | 469.3 MHz (band 6) | tt_27C_1v80 |
+| freq_calibrated | 432 to 528 MHz | 442.7 MHz (band 1); 496.9 MHz at ff_85C_1v98, -40 °C (band 15) | ss_n40C_1v62, 85 °C |
+| search_code | at most 1 | 1 | tt_27C_1v80 and ss_n40C_1v62, 85 °C |
 | search_time | at most 2 us | 1.931 us | every corner |
-| power, transistor circuit | at most 4 mW | 2.64 mW | tt_27C_1v80 |
-| duty | 45 to 55% | 49.63% | ss_n40C_1v62, 85 °C |
-| tuning_rise | at least 15% | 15.9% | ff_85C_1v98, -40 °C |
-| tuning_fall | at least 15% | 7.4%, missed; 14.6% at ff_85C_1v98, 85 °C | ss_n40C_1v62, -40 °C |
-| band_overlap | at least 0% | 18.9% | ss_n40C_1v62, -40 °C |
-| start_time | at most 20 ns | 2.46 ns | ss_n40C_1v62 |
-| start_phase | at most 10° | 7.98° | tt_27C_1v80 |
-| start_time_mismatch, 20 samples | at most 20 ns | 2.50 ns | ss_n40C_1v62 |
-| start_phase_mismatch, 20 samples | at most 10° | 9.50° | tt_27C_1v80 |
-| model_agreement | at most 3% | 1.85% | ss_n40C_1v62 |
+| power, transistor circuit | at most 4 mW | 2.76 mW | tt_27C_1v80 |
+| duty | 45 to 55% | 50.57% | ss_n40C_1v62, -40 °C |
+| tuning_rise | at least 15% | 13.2%, missed | ss_n40C_1v62, 85 °C |
+| tuning_fall | at least 15% | 8.4%, missed | ss_n40C_1v62, -40 °C |
+| band_overlap | at least 0% | 17.5% | ff_85C_1v98, 85 °C |
+| start_time | at most 20 ns | 2.03 ns | ss_n40C_1v62 |
+| start_phase | at most 10° | 0.82° | ff_85C_1v98 |
+| start_time_mismatch, 20 samples | at most 20 ns | 2.05 ns | ss_n40C_1v62 |
+| start_phase_mismatch, 20 samples | at most 10° | 3.04° | ss_n40C_1v62 |
+| model_agreement | at most 3% | 1.96% | ff_85C_1v98 |
 | logic_bench | 0 failures | 0, and 4 listed misses | RTL, Verilator |
 | logic_reset | 0 unknown outputs | 0 | RTL, Icarus |
 | flow_setup | at least 0 ns | 0.350 ns | routed, ss and ff Liberty, 5% derate |
 | flow_hold | at least 0 ns | 0.208 ns | routed, ss and ff Liberty, 5% derate |
 | flow_violations | 0 | 0 | routed |
-| phase_noise (stretch, an estimate from .noise) | at most -95 dBc/Hz | -107.0 dBc/Hz | tt_27C_1v80 |
-| pushing (stretch) | at most 1 %/% | 3.47 %/%, band 8; 2.34 %/% at tt | ss_n40C_1v62 |
+| phase_noise (stretch, an estimate from .noise) | at most -95 dBc/Hz | -114.2 dBc/Hz | ff_85C_1v98 |
+| pushing (stretch) | at most 1 %/% | 2.69 %/%, band 8 | ss_n40C_1v62 |
 
-The project adds two rows and a goal of its own. antiphase_lock holds the halves within 10° of antiphase
-over the last 50 ns of 200 ns runs at 0.2 and 1.0 V control with 20 mismatch samples (worst 5.9° at
-ff_85C_1v98). logic_power prints the routed search logic's power over one whole search (0.302 mW,
-against a 0.3 mW budget line), and the goal ip_power_mw holds the power row plus that figure to 4 mW
-(2.94 mW). The logic bench's listed misses are four runs in which every trial is cleared and band 1
-runs between 430 and 432 MHz, where the search can land just below the 432 MHz edge. Open items, with their best figures, are listed in signoff/pending.
+The project adds rows and a goal of its own. antiphase_lock holds the halves within 10° of antiphase
+over the last 50 ns of 200 ns runs at 0.2 and 1.0 V control, on the ideal band and its neighbours, with
+20 mismatch samples (worst 3.51° at ss_n40C_1v62), and antiphase_lock_temperature does the same without
+mismatch at both ends of the temperature range (worst 0.53°). idle_current holds the supply current with
+en low, beyond the clamp divider, to 10 uA (worst 5.04 uA at ff_85C_1v98). logic_power prints the routed
+search logic's power over one whole search (0.302 mW, against a 0.3 mW budget line), and the goal
+ip_power_mw holds the power row plus that figure to 4 mW (3.06 mW). The logic bench's listed misses are
+four runs in which every trial is cleared and band 1 runs between 430 and 432 MHz, where the search can
+land just below the 432 MHz edge. Open items, with their best figures, are listed in signoff/pending.
+
+The drawn core (layout/ninring_ring.tcl, 92.5 by 140.2 um) is clean in Magic and KLayout DRC and is
+extracted by `signoff run signoff/ring.toml` at commit 6461cfb. Its LVS match needs the schematic's
+estimated wire loads removed, which waits for the cell and bank to be re-sized on the extracted netlist.
+
+![Drawn core](doc/layout.png)
 
 ## Ports
 
@@ -71,10 +81,12 @@ runs between 430 and 432 MHz, where the search can land just below the 432 MHz e
 
 ## Control gain
 
-The control gain is negative: frequency falls as vctrl rises. Band 7 at tt_27C_1v80 runs at 570, 482 and
-382 MHz at vctrl of 0.2, 0.6 and 1.0 V (bench/blocks/ring.sp, by hand at commit 945bd35). The tuning pfet
-of each delay cell feeds charge from the other half's input through the series load capacitor into the
-output, and a lower vctrl lets more through.
+The control gain is negative: frequency falls as vctrl rises. Band 6 at tt_27C_1v80 and -40 °C runs at
+562.7, 470.8 and 398.6 MHz at vctrl of 0.2 V, vdd/3 and 1.0 V (the tuning bench, `signoff run` at commit
+6461cfb). Each half's tuning pfet passes charge from a feed node, which a small inverter drives from the
+half's own input, through the series load capacitor into the output, and a lower vctrl lets more through.
+The tuning branch carries DC while the coupling nfet is still on, about 30 uA a half at tt and
+mid-scale, which the ring's power includes.
 
 ## Tools and set-up
 
@@ -105,7 +117,8 @@ commit 9d7054e, 8 jobs, two planted faults included) took 91 CPU-min and 12 min 
 | calibration, closed loop and forced bands | 7 | 4.7 min | `signoff sim` at tt, three runs in 14.1 CPU-min, commit 945bd35 |
 | tuning, 48 short runs | 6 | 2 min | `signoff sim` at tt, ss and ff |
 | startup | 3, and 20 mismatch samples at each corner | 6 s | `signoff sim` at tt, ss and ff |
-| antiphase | 20 mismatch samples at each corner | 35 to 45 s | `signoff sim` at tt, ss and ff |
+| antiphase, ideal band found by forced codes, then its band and neighbours at 0.2 and 1.0 V | 20 mismatch samples at each corner, and both temperature ends | 43 to 65 s | `signoff sim` at tt, ss and ff, commit 2c11ce8 |
+| idle, 1 s with en low | 3 | 4 to 35 s | `signoff sim` at tt, ss and ff, commit 2c11ce8 |
 | noise | 3 | 0.5 to 2 min | `signoff sim` at tt, ss and ff |
 | pushing | 3 | 0.3 min | `signoff sim` at tt |
 | model | 3 | 0.7 min | `signoff sim` at tt, ss and ff |
@@ -122,6 +135,7 @@ The typical closed-loop calibration run is well under its 12 min budget.
 | rtl/ | the search, its synchronizer and the cosimulation wrapper |
 | bench/ | ngspice decks and the Tcl command benches |
 | flow/ | the OpenROAD flow configuration and constraints of the search |
+| layout/ | the Magic script that draws the ring core, and the script that plots it |
 | signoff/ | the sign-off configuration, the copy of the specification's limits, and the pending list |
 | tests/ | tests of the project's own measurement code |
 | doc/ | design review table, design notes and plots |
