@@ -8,18 +8,23 @@ a successive-approximation search picks the band whose frequency at one third of
 the PLL starts from mid-scale.
 
 Every figure in this datasheet is from the schematic with estimated wire loads, from
-``signoff run signoff/ninring.toml`` at commit 9d7054e, unless its line names another run. No layout is
-drawn yet.
+``signoff run signoff/ninring.toml`` at commit 6461cfb, unless its line names another run. The ring core
+is drawn and checked on its own, but no row is run on its extracted netlist yet.
 
 Delay cell
 ----------
 
-Each half of the cell is a CMOS inverter (inp to outn, inn to outp). A cap_mim_m3_1 of about 660 fF sits in
-series between each output and a lower node, and a cross-coupled nfet gated by the opposite output empties
-that node to vss. A minimum-length tuning pfet with its gate on vctrl charges the lower node from the input
-of the other half, which is high while the coupling nfet is off. Its charge reaches the output through the
-capacitor as a feed-forward pull-up, and it has no DC path to vss. A lower vctrl lets more charge through,
-so the control gain is negative.
+Each half of the cell is a CMOS inverter of nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um (inp to outn,
+inn to outp). A cap_mim_m3_1 of about 460 fF sits in series between each output and a lower node, and a
+cross-coupled nfet gated by the opposite output empties that node to vss. A small inverter drives a feed
+node from the half's own input, and a minimum-length tuning pfet with its gate on vctrl charges the lower
+node from that feed. Its charge reaches the output through the capacitor as a feed-forward pull-up, so a
+lower vctrl speeds the stage and the control gain is negative. While the feed is high and the coupling
+nfet has not yet turned off, the tuning branch carries DC, about 30 uA a half at tt and mid-scale.
+
+The first stage takes its inputs through transmission gates that open with en. While en is low, small
+hold devices set those inputs, which nothing else drives, so the ring waits in its differential start
+state without any device fighting a driven output. The other stages have the same gates, always on.
 
 Pins
 ----
@@ -80,25 +85,25 @@ neighbours.
 =====================================================  ==============  ==========================================
 Parameter                                              Limit           Figure
 =====================================================  ==============  ==========================================
-Frequency after calibration, typical                   432 to 528 MHz  482.6 MHz (band 7)
-Frequency after calibration, every corner              432 to 528 MHz  457.8 (ss, -40 °C) to 508.9 MHz (ff, 85 °C)
-Chosen band minus ideal band                           at most 1       0 at every corner
+Frequency after calibration, typical                   432 to 528 MHz  469.3 MHz (band 6)
+Frequency after calibration, every corner              432 to 528 MHz  442.7 (ss, 85 °C) to 496.9 MHz (ff, -40 °C)
+Chosen band minus ideal band                           at most 1       1 at worst (tt and ss, 85 °C)
 Reset release to done                                  at most 2 us    1.931 us
-Supply power after done, typical                       at most 4 mW    2.64 mW
-Duty cycle at clk_out                                  45 to 55%       49.63 to 50.15%
-Tuning rise, 0.6 V to the fast end                     at least 15%    15.9% (ff, -40 °C) to 36.6%
-Tuning fall, 0.6 V to the slow end                     at least 15%    7.4% at ss, -40 °C (missed)
-Overlap of neighbouring bands                          at least 0%     18.9% least
-Enable to differential oscillation                     at most 20 ns   2.50 ns over 20 mismatch samples
-Departure from antiphase after start                   at most 10°     9.50° over 20 mismatch samples (tt)
-Antiphase at 0.2 and 1.0 V control, after 150 ns       at most 10°     5.9° over 20 mismatch samples (ff)
-Model against transistors                              at most 3%      1.85% (ss)
-Phase noise at 1 MHz, an estimate from .noise          -95 dBc/Hz      -107.0 dBc/Hz (tt), stretch
-Frequency pushing, band 8                              1 %/%           2.34 %/% (tt), 3.47 %/% (ss), stretch
+Supply power after done, typical                       at most 4 mW    2.76 mW
+Duty cycle at clk_out                                  45 to 55%       50.18 to 50.57%
+Tuning rise, 0.6 V to the fast end                     at least 15%    13.2% at ss, 85 °C (missed) to 20.8%
+Tuning fall, 0.6 V to the slow end                     at least 15%    8.4% at ss, -40 °C (missed) to 19.9%
+Overlap of neighbouring bands                          at least 0%     17.5% least
+Enable to differential oscillation                     at most 20 ns   2.05 ns over 20 mismatch samples
+Departure from antiphase after start                   at most 10°     3.04° over 20 mismatch samples (ss)
+Antiphase at 0.2 and 1.0 V control, after 150 ns       at most 10°     3.51° over 20 mismatch samples (ss)
+Supply current with en low, beyond the clamp divider   at most 10 uA   5.04 uA (ff, 85 °C)
+Model against transistors                              at most 3%      1.96% (ff)
+Phase noise at 1 MHz, an estimate from .noise          -95 dBc/Hz      -114.2 dBc/Hz (ff), stretch
+Frequency pushing, band 8                              1 %/%           2.01 %/% (tt), 2.69 %/% (ss), stretch
 =====================================================  ==============  ==========================================
 
-At tt and 27 °C, band 7 runs at 570, 482 and 382 MHz for vctrl of 0.2, 0.6 and 1.0 V, a rise of 17.8% and a
-fall of 20.6% (``make tuning-typical`` at commit d379a23).
+At tt and -40 °C, band 6 runs at 562.7, 470.8 and 398.6 MHz for vctrl of 0.2 V, vdd/3 and 1.0 V.
 
 Power
 -----
@@ -106,9 +111,9 @@ Power
 ==========================================  =========  ===========================================
 Part                                        Budget     Figure
 ==========================================  =========  ===========================================
-Transistor circuit after done (power row)   3.3 mW     2.64 mW at tt
+Transistor circuit after done (power row)   3.3 mW     2.76 mW at tt
 Search logic over one whole search          0.3 mW     0.302 mW, routed flow's report at typical
-Whole IP                                    4 mW       2.94 mW
+Whole IP                                    4 mW       3.06 mW
 Clamp divider, during reset and search      0.15 mW    0.125 mW at tt, 0.175 mW at worst (make blocks, ba2c305)
 ==========================================  =========  ===========================================
 
@@ -121,9 +126,9 @@ Limitations
 
 The open items are listed in signoff/pending with their best figures. The main ones follow.
 
-- The tuning fall misses 15% at ss_n40C_1v62 and -40 °C (7.4%), where the tuning pfet has little overdrive
-  at mid-scale, and at ff_85C_1v98 and 85 °C (14.6%).
-- The ring spreads 3.38 times over the corners at band 7. The bank covers it only at band 1 at ss cold and
-  band 15 at ff hot, with no band to spare.
+- The tuning rise misses 15% at 85 °C at every corner (13.2 to 14.1%), and the fall misses it at
+  ss_n40C_1v62 and -40 °C (8.4%), where the tuning pfet has little overdrive at mid-scale.
+- The bank is used from band 0 at ss cold to band 15 at ff, with no band to spare for extraction.
 - With every trial cleared and band 1 between 430 and 432 MHz, the search can land just under 432 MHz.
-- The core is not drawn yet, so no figure is from an extracted layout.
+- On the extracted core the search lands on band 2 at tt, so the cell and the bank must be re-sized on
+  the extracted netlist before its figures replace these.
