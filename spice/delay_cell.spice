@@ -9,7 +9,7 @@ xmp2 outp inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.3 l=0.35 ad=1.537 as=1.537
 * feed fingers, each half's input inverted onto its own node
 * The tuning branch draws its charge here and not from the ring node, because the start gates
 * in front of the first stage would starve a branch fed from the input.
-xmf1 feedn inp vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; below the tuning pfet's on-resistance at 0.2 V
+xmf1 feedn inp vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; about the inverter pfet's current, so feedn rises with the output
 xmg1 feedn inp vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; only empties feedn between edges
 xmf2 feedp inn vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 ; mirror of xmf1
 xmg2 feedp inn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; mirror of xmg1

@@ -20,7 +20,7 @@ xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 * input gates, last stage crossed into the first
 * Only the gates into the first stage open with en. While they are off, nothing drives in1p and in1n,
 * so the hold devices below set the start state without fighting any output.
-xgate_1p_n n3 en in1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a few tens of ps into the next gates
+xgate_1p_n n3 en in1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives only the next stage's gates
 xgate_1p_p n3 en_b in1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet
 xgate_1n_n p3 en in1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xgate_1p_n
 xgate_1n_p p3 en_b in1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xgate_1p_p

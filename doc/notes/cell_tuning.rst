@@ -53,3 +53,19 @@ Ring power at band 7 and 0.6 V is 2.36 mW, and the outputs of every stage are wi
 antiphase at all three control voltages. Started with both halves in phase, the ring moves to its
 differential mode within 25 ns at tt (-40 °C, band 0), at ss_n40C_1v62 (band 0) and at ff_85C_1v98
 (band 8), where the first cell stayed in phase.
+
+Tuning branch fed from its own finger
+-------------------------------------
+
+The start gates that now sit in front of every stage (see the note on the ring at rest with en low)
+put a resistance between a ring node and the next stage's input. The series-capacitor cell took its
+tuning charge from the other half's input, which is that ring node, and behind the gates its tuning
+collapsed (336/376/338 MHz at 0.2/0.6/1.0 V, tt_27C_1v80, band 7).
+
+The kept cell keeps the series capacitor and the coupling nfet, but its tuning pfet takes its source
+from a feed node driven by a finger of each inverter (pfet 5.6 um, nfet 1.4 um) from the half's own
+input. The feed node rises when the half's input falls, as the other half's input does, so the branch
+works as before, and the gates carry only gate charge. The feed and the coupling nfet conduct together
+for part of each edge, so the branch draws 30 uA a half at tt and mid-scale (the study's through
+current). The frequency still falls as vctrl rises. Its figures are in the notes on the delay-cell
+study and on the ring spread.

@@ -27,3 +27,12 @@ reads 49.5 to 50.1% at every corner and temperature end (signoff run, commit 4d1
 A weak cross-coupled inverter pair (0.42/0.84 um) between outp and outn of the first cell also removed the
 in-phase mode at band 0 and -40 °C (1.00 GHz, 50.5% duty, same scratch deck). It was not kept, because the new cell does not
 need it and the pair would add crowbar current and load every node.
+
+Kept cell
+---------
+
+The delay-cell study starts every arrangement with both outputs of every stage equal and measures the
+departure from antiphase between 25 and 35 ns, at 0.2 and 1.0 V on the band nearest 480 MHz
+(bench/study/ring_inphase.sp). The kept cell was within 0.1 degree at all five study corners. The
+positive-gain arrangement of the study stayed in its in-phase mode at every corner, and the first cell
+behind the start gates kept 68.7 degrees at ff_85C_1v98.
