@@ -67,7 +67,10 @@ on the nearest band. Ring power is at tt and the nearest band. Stage current is 
 current over three. Through current is the average of the lesser of the tuning pfet's and the coupling
 nfet's currents in one half, which flows from the feed or input to vss. The en-low currents are the
 ring's and the rest of the circuit's (converters, prescaler, clock buffers), clamp excepted, averaged
-from 20 to 30 ns of a transient with en held low. With the kept cell at ff_85C_1v98 and band 8, the
+from 20 to 30 ns of a transient with en held low. The study's bench feeds the prescaler straight from
+vdd, without the supply cut that the analog top puts in front of it, so the rest column is mostly the
+stopped prescaler (47.9 uA of the 48.4 uA at ff_85C_1v98, where the converters drew 0.5 uA in a split
+run of the same deck). With the kept cell at ff_85C_1v98 and band 8, the
 lowest bottom plate of an off bank unit was +0.40 V (bench/study/bank_plate.sp).
 
 The table was made by ``make cell-study`` (bench/study/study.tcl with the decks

@@ -33,9 +33,8 @@ then waits with p high and n low, the converters see a differential input, and n
 another. The other two pairs are always on, and every input node carries one hold device of each
 type, so all stages and nodes are loaded alike.
 
-With en low the ring then draws only leakage, at most 4.4 uA (ff_85C_1v98). The rest of the circuit
-(converters, prescaler and clock buffers) draws up to 48 uA there. The figures of every corner are in
-the note on the delay-cell study.
+With en low the ring then draws only leakage, at most 4.4 uA (ff_85C_1v98), and the three converters
+0.5 uA there. The figures of every corner are in the note on the delay-cell study.
 
 Cost
 ----
