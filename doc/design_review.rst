@@ -219,7 +219,7 @@ stage and the 13.5 fF bank units.
        among them, and kept the one with the least spread.
      - The delay-cell study table (``make cell-study``), the tuning rows at every corner and temperature
        end, and freq_calibrated.
-     - Partly met. The band-0 spread fell from 2.85 to about 2.1 times in the study's sizing runs, and freq_calibrated
+     - Partly met. The band-0 spread fell from 2.51 to 2.12 times in the study table, and freq_calibrated
        is met at every corner and temperature end, but the bank is still used from band 0 at ss to band
        15 at ff, so nothing is left for extraction. tuning_fall is 8.4% at ss cold (listed in
        signoff/pending).
@@ -260,8 +260,9 @@ stage and the 13.5 fF bank units.
      - serious
      - The study shows each arrangement's sign first and counts power and the current with en low.
      - The sign, power and en-low columns of the delay-cell study.
-     - The positive-gain arrangement of the study (series) turns the sign, but no sizing of it met 15%
-       each way, so the kept cell is negative.
+     - The positive-gain arrangement of the study (series) turns the sign in its sizing runs, but in the
+       study table its rise is -6.0 to 4.3% at four corners and it stays in phase at every corner, so
+       the kept cell is negative.
    * - R13
      - Loss of the differential mode where the pfet is strongest went unchecked.
      - serious
@@ -281,8 +282,9 @@ stage and the 13.5 fF bank units.
      - serious
      - The two-x bound with the capacitor corners and an 8% extraction allowance.
      - Forced codes with 8% more node capacitance (the tuning deck's allowance option and the study).
-     - Missed. The slow extreme lands on band 0 on the schematic, and the extracted core lands on band 2
-       at tt (x = 0.073), so the bank must be re-sized on the extracted netlist (listed in
+     - Missed. The slow extreme lands on band 0 on the schematic, and with 8% more node capacitance band
+       0 at ss_n40C_1v62 runs at 396 MHz (``make cell-study`` at commit 986b25d). The extracted core
+       lands on band 2 at tt (x = 0.073), so the bank must be re-sized on the extracted netlist (listed in
        signoff/pending).
    * - R16
      - The model has no cal pin.

@@ -47,16 +47,16 @@ resistance with cal high and vctrl settled. The divider switches are taken as th
 current, and the transmission gate from the output conductance of its two devices, because it carries no
 current once vctrl has settled. The figures are from ``make blocks`` at commit a93a889.
 
-====================  ==========  =============  ================  ================
-Crossing              Top switch  Bottom switch  Transmission gate  Gate pfet share
-====================  ==========  =============  ================  ================
-tt_27C_1v80           0.87 kΩ     0.40 kΩ        0.36 kΩ           0.01%
-ss_n40C_1v62          1.12 kΩ     0.40 kΩ        0.56 kΩ           0.00%
-ff_85C_1v62           0.89 kΩ     0.46 kΩ        0.46 kΩ           0.14%
-ff_85C_1v98           0.74 kΩ     0.39 kΩ        0.29 kΩ           0.30%
-ff_n40C_1v98_rchigh   0.70 kΩ     0.26 kΩ        0.17 kΩ           0.00%
-ss_85C_1v98_rclow     0.89 kΩ     0.49 kΩ        0.39 kΩ           0.06%
-====================  ==========  =============  ================  ================
+====================  ==========  =============  =================  ================
+Crossing              Top switch  Bottom switch  Transmission gate   Gate pfet share
+====================  ==========  =============  =================  ================
+tt_27C_1v80           0.87 kΩ     0.40 kΩ        0.36 kΩ            0.01%
+ss_n40C_1v62          1.12 kΩ     0.40 kΩ        0.56 kΩ            0.00%
+ff_85C_1v62           0.89 kΩ     0.46 kΩ        0.46 kΩ            0.14%
+ff_85C_1v98           0.74 kΩ     0.39 kΩ        0.29 kΩ            0.30%
+ff_n40C_1v98_rchigh   0.70 kΩ     0.26 kΩ        0.17 kΩ            0.00%
+ss_85C_1v98_rclow     0.89 kΩ     0.49 kΩ        0.39 kΩ            0.06%
+====================  ==========  =============  =================  ================
 
 The gate's pfet never conducts, because its source sits at a third of the supply, below its threshold. It
 is kept for its charge at turn-off. The transmission gate stays below a tenth of the divider's 5.6 kΩ source
