@@ -109,8 +109,10 @@ The decks in bench/ also run by hand from the checkout, with the kit's typical m
 
 ## Simulation time
 
-CPU time of each bench on this machine, one thread per ngspice run. The whole sign-off (`signoff run`,
-commit 9d7054e, 8 jobs, two planted faults included) took 91 CPU-min and 12 min of wall time.
+CPU time of each bench on this machine, one thread per ngspice run. The whole of CI (`bash .ci/run` on a
+clean clone at commit 7b195a3, 8 jobs, both configurations, four planted faults and the unit tests) took
+169 CPU-min and 29.7 min of wall time. The antiphase rows, which now run the ideal band and its
+neighbours with 20 mismatch samples at each corner, take the largest share.
 
 | Bench | Runs in the sign-off | CPU per run | Measured by |
 |---|---|---|---|
