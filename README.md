@@ -116,7 +116,7 @@ neighbours with 20 mismatch samples at each corner, take the largest share.
 
 | Bench | Runs in the sign-off | CPU per run | Measured by |
 |---|---|---|---|
-| calibration, closed loop and forced bands | 7 | 4.7 min | `signoff sim` at tt, three runs in 14.1 CPU-min, commit 945bd35 |
+| calibration, closed loop and forced bands | 7 | about 7 min | `signoff sim` at tt, commit 986b25d |
 | tuning, 48 short runs | 6 | 2 min | `signoff sim` at tt, ss and ff |
 | startup | 3, and 20 mismatch samples at each corner | 6 s | `signoff sim` at tt, ss and ff |
 | antiphase, ideal band found by forced codes, then its band and neighbours at 0.2 and 1.0 V | 20 mismatch samples at each corner, and both temperature ends | 43 to 65 s | `signoff sim` at tt, ss and ff, commit 2c11ce8 |
@@ -127,7 +127,7 @@ neighbours with 20 mismatch samples at each corner, take the largest share.
 | logic | 1 | 0.3 min | `signoff sim` |
 | flow | 1 | 2.5 min | `signoff sim` |
 
-The typical closed-loop calibration run is well under its 12 min budget.
+The typical closed-loop calibration run is under its 12 min budget on the schematic. It has not been timed on the extracted core.
 
 ## Layout of the repository
 
