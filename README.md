@@ -127,7 +127,7 @@ neighbours with 20 mismatch samples at each corner, take the largest share.
 | logic | 1 | 0.3 min | `signoff sim` |
 | flow | 1 | 2.5 min | `signoff sim` |
 
-The typical closed-loop calibration run is under its 12 min budget on the schematic. On the extracted core (a scratch copy of commit 986b25d with the wire loads dropped) its closed loop took 10.5 min and its forced codes 1.2 min of wall time, one thread each on a fully loaded machine, so the extracted runs of the corners need restructuring before they join CI.
+The typical closed-loop calibration run is under its 12 min budget on the schematic. On the extracted core (a scratch copy of commit 986b25d with the wire loads dropped) its closed loop took 10.5 min and its forced codes 1.2 min of wall time, one thread each on a fully loaded machine. Over the seven calibration runs of CI that would add about 35 CPU-min.
 
 ## Layout of the repository
 
