@@ -383,6 +383,14 @@ proc tie {net side x y1 y2} {
     }
 }
 
+# both straps of one name in a column, tied on metal2 and to the net's track; returns their x
+proc tie_column {column strap net side} {
+    lassign [dict get $column n $strap] x y1
+    lassign [dict get $column p $strap] - y2
+    tie $net $side $x $y1 $y2
+    return $x
+}
+
 proc rails {pads rail} {
     lassign [dict get $pads far] xs y
     foreach x $xs { drop $x $y $rail }
@@ -437,32 +445,23 @@ proc half {cell side left nets} {
     dict set ::load_tie $cell $side [list $xl $yf]
 
     # feed: both near straps, then along the pfet row to the tuning pfet's source strap
-    lassign [dict get $feed n near] xf yn
+    set xf [tie_column $feed near "" $side]
     lassign [dict get $feed p near] - yp
-    tie "" $side $xf $yn $yp
     lassign [dict get $branch p near] xt yt
     hline metal2 $xt [expr {$xf + 0.13}] $yt 0.32
     vline metal2 $xf $yt $yp 0.26
     rails [dict get $feed n] $rail_n
     rails [dict get $feed p] $rail_p
-    lassign [dict get $feed n gate_near] xg yn
-    lassign [dict get $feed p gate_near] - yp
-    tie $in $side $xg $yn $yp
+    tie_column $feed gate_near $in $side
 
     # inverter
-    lassign [dict get $inverter n near] xi yn
-    lassign [dict get $inverter p near] - yp
-    tie $out $side $xi $yn $yp
+    tie_column $inverter near $out $side
     rails [dict get $inverter n] $rail_n
     rails [dict get $inverter p] $rail_p
-    lassign [dict get $inverter n gate_near] xg yn
-    lassign [dict get $inverter p gate_near] - yp
-    tie $in $side $xg $yn $yp
+    tie_column $inverter gate_near $in $side
 
     # hold devices on this half's input
-    lassign [dict get $hold n near] xh yn
-    lassign [dict get $hold p near] - yp
-    tie $in $side $xh $yn $yp
+    tie_column $hold near $in $side
     rails [dict get $hold n] $rail_n
     rails [dict get $hold p] $rail_p
     foreach g [list $hold_n $hold_p] device {n p} rail [list $rail_n $rail_p] {
@@ -476,9 +475,7 @@ proc half {cell side left nets} {
     }
 
     # input gate: ring node on the middle strips, its input net on the outer ones
-    lassign [dict get $gate n near] xq yn
-    lassign [dict get $gate p near] - yp
-    tie $gate_from $side $xq $yn $yp
+    tie_column $gate near $gate_from $side
     lassign [dict get $gate n far] xs yn
     lassign [dict get $gate p far] - yp
     set xo [lindex $xs end]
