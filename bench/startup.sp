@@ -36,12 +36,12 @@ cw_clk clk_out 0 3f
 .control
 set num_threads=1
 save v(en) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
-save v(xring.xbank_p1.bot0) v(xring.xbank_p1.bot1) v(xring.xbank_p1.bot2)
-save v(xring.xbank_n1.bot0) v(xring.xbank_n1.bot1) v(xring.xbank_n1.bot2)
-save v(xring.xbank_p2.bot0) v(xring.xbank_p2.bot1) v(xring.xbank_p2.bot2)
-save v(xring.xbank_n2.bot0) v(xring.xbank_n2.bot1) v(xring.xbank_n2.bot2)
-save v(xring.xbank_p3.bot0) v(xring.xbank_p3.bot1) v(xring.xbank_p3.bot2)
-save v(xring.xbank_n3.bot0) v(xring.xbank_n3.bot1) v(xring.xbank_n3.bot2)
+save v(xring.xbank_p1_bot0) v(xring.xbank_p1_bot1) v(xring.xbank_p1_bot2)
+save v(xring.xbank_n1_bot0) v(xring.xbank_n1_bot1) v(xring.xbank_n1_bot2)
+save v(xring.xbank_p2_bot0) v(xring.xbank_p2_bot1) v(xring.xbank_p2_bot2)
+save v(xring.xbank_n2_bot0) v(xring.xbank_n2_bot1) v(xring.xbank_n2_bot2)
+save v(xring.xbank_p3_bot0) v(xring.xbank_p3_bot1) v(xring.xbank_p3_bot2)
+save v(xring.xbank_n3_bot0) v(xring.xbank_n3_bot1) v(xring.xbank_n3_bot2)
 tran 10p 42n
 
 let supply = @vdd[dc]
@@ -112,7 +112,7 @@ end
 let plate_low = 1e30
 foreach node p1 n1 p2 n2 p3 n3
   foreach bit 0 1 2
-    meas tran plate min v(xring.xbank_{$node}.bot{$bit}) from=$&settled_from to=$&until
+    meas tran plate min v(xring.xbank_{$node}_bot{$bit}) from=$&settled_from to=$&until
     if plate < plate_low
       let plate_low = plate
     end

@@ -1,23 +1,23 @@
 # device sizes: model, finger width, length, fingers
-set inverter_n  {nfet_01v8_lvt 1.15 0.35 2}
-set inverter_p  {pfet_01v8_lvt 2.65 0.35 2}
-set feed_n      {nfet_01v8 1.4  0.15 1}
-set feed_p      {pfet_01v8 2.8  0.15 2}
-set coupling_n  {nfet_01v8 1.1  0.15 3}
-set tuning_p    {pfet_01v8 2.875 0.15 8}
-set gate_n      {nfet_01v8 1.0  0.15 2}
-set gate_p      {pfet_01v8 2.0  0.15 2}
+set inverter_n  {nfet_01v8_lvt 1.5  0.35 2}
+set inverter_p  {pfet_01v8_lvt 3.45 0.35 2}
+set feed_n      {nfet_01v8 1.8  0.15 1}
+set feed_p      {pfet_01v8 3.65 0.15 2}
+set coupling_n  {nfet_01v8 1.45 0.15 3}
+set tuning_p    {pfet_01v8 3.75 0.15 8}
+set gate_n      {nfet_01v8 2.0  0.15 2}
+set gate_p      {pfet_01v8 4.0  0.15 2}
 set hold_n      {nfet_01v8 0.42 0.15 1}
 set hold_p      {pfet_01v8 0.42 0.15 1}
 set enable_n    {nfet_01v8 0.84 0.15 1}
 set enable_p    {pfet_01v8 1.68 0.15 1}
 
 # bank: switch widths and fingers per bit, and the leakers
-set switch_w    {0.65 1.3 2.6 5.2}
+set switch_w    {0.75 1.5 3.0 6.0}
 set switch_nf   {1 1 2 4}
 set leakers     {{pfet_01v8_lvt 0.42 1 1} {pfet_01v8_lvt 0.84 1 1} {pfet_01v8_lvt 1.68 1 1}
                  {pfet_01v8_lvt 1.68 1 2}}
-set unit_cap    2.45
+set unit_cap    2.6
 set load_cap    15.0
 
 # Magic counts metal4 over metal3 under a MIM top plate as capacitance in parallel with the
@@ -41,8 +41,8 @@ set column_gap   0.6
 set track_pitch  0.8
 set track_width  0.14
 set tracks       {own ring3 ring1 ring2}
-set unit_pitch_x 5.5
-set unit_pitch_y 4.05
+set unit_pitch_x 5.65
+set unit_pitch_y 4.2
 
 # step from each node's load capacitor to its bank's entry
 set bank_jog     {-2.65 -2.65 2.65}

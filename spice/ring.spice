@@ -20,18 +20,18 @@ xmen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 * input gates, last stage crossed into the first
 * Only the gates into the first stage open with en. While they are off, nothing drives in1p and in1n,
 * so the hold devices below set the start state without fighting any output.
-xgate_1p_n n3 en in1p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives only the next stage's gates
-xgate_1p_p n3 en_b in1p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twice the nfet
-xgate_1n_n p3 en in1n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xgate_1p_n
-xgate_1n_p p3 en_b in1n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xgate_1p_p
-xgate_2p_n p1 vdd in2p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, as xgate_1p_n
-xgate_2p_p p1 vss in2p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_p
-xgate_2n_n n1 vdd in2n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, as xgate_1p_n
-xgate_2n_p n1 vss in2n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_p
-xgate_3p_n p2 vdd in3p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, as xgate_1p_n
-xgate_3p_p p2 vss in3p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_p
-xgate_3n_n n2 vdd in3n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; always on, as xgate_1p_n
-xgate_3n_p n2 vss in3n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_p
+xgate_1p_n n3 en in1p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; its resistance slows the ring more than its junctions do
+xgate_1p_p n3 en_b in1p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the nfet
+xgate_1n_n p3 en in1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xgate_1p_n
+xgate_1n_p p3 en_b in1n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as xgate_1p_p
+xgate_2p_n p1 vdd in2p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_n
+xgate_2p_p p1 vss in2p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, as xgate_1p_p
+xgate_2n_n n1 vdd in2n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_n
+xgate_2n_p n1 vss in2n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, as xgate_1p_p
+xgate_3p_n p2 vdd in3p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_n
+xgate_3p_p p2 vss in3p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, as xgate_1p_p
+xgate_3n_n n2 vdd in3n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, as xgate_1p_n
+xgate_3n_p n2 vss in3n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; always on, as xgate_1p_p
 
 * start state, in1p high and in1n low, so every stage waits with p high and n low
 xhold_1p in1p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nothing else drives in1p while en is low
@@ -48,20 +48,4 @@ xdump_3p in3p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xdumn_3p in3p vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1n
 xdump_3n in3n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1p
 xdumn_3n in3n vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xhold_1n
-
-* estimated wire loads, feedback folded so every node matches
-cw_p1 p1 vss 3f
-cw_n1 n1 vss 3f
-cw_p2 p2 vss 3f
-cw_n2 n2 vss 3f
-cw_p3 p3 vss 3f
-cw_n3 n3 vss 3f
-cw_in1p in1p vss 1f
-cw_in1n in1n vss 1f
-cw_in2p in2p vss 1f
-cw_in2n in2n vss 1f
-cw_in3p in3p vss 1f
-cw_in3n in3n vss 1f
-cw_en_b en_b vss 2f
-
 .ends ninring_ring
