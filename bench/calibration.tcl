@@ -21,9 +21,8 @@ proc deck_head {title} {
     set text "$title\n"
     append text ".include \"$header\"\n"
     append text ".include \"$netlist\"\n"
-    foreach level {ring vco} {
-        append text ".include \"[file join $root spice $level.spice]\"\n"
-    }
+    # the drawn ring comes with the cells' netlist
+    append text ".include \"[file join $root spice vco.spice]\"\n"
     return $text
 }
 

@@ -49,9 +49,8 @@ proc transistor_runs {name points periods} {
     set text "ninring transistor runs for the model\n"
     append text ".include \"$header\"\n"
     append text ".include \"$netlist\"\n"
-    foreach level {ring vco} {
-        append text ".include \"[file join $root spice $level.spice]\"\n"
-    }
+    # the drawn ring comes with the cells' netlist
+    append text ".include \"[file join $root spice vco.spice]\"\n"
     append text {
 .param bit0=0 bit1=0 bit2=0 bit3=0 control=0.6
 vdd vdd 0 {vdd}

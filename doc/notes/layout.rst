@@ -11,8 +11,8 @@ the top of the script.
 Floorplan
 ---------
 
-The core is 92.5 um wide and 140.2 um high (12,967 um²). The transistors of all
-three cells stand in one strip across the middle, 59.8 um long and 24.3 um high,
+The core is 93.7 um wide and 146.1 um high (13,690 um²). The transistors of all
+three cells stand in one strip across the middle, 59.8 um long and 26.8 um high,
 with the enable inverter at its left end and the cells at an 18.83 um pitch. The
 load capacitors and banks of the p nodes lie above the strip and those of the n
 nodes below it.
@@ -55,7 +55,7 @@ slot inside the first cell. The gates of the input gates that are always on are
 tied across the channel to the guard ring of the device opposite.
 
 The column order makes the three nodes span about the same length, and every
-node's track is stretched to the longest one (32.0 um).
+node's track is stretched to the longest one.
 
 Load capacitors and banks
 -------------------------
@@ -64,7 +64,7 @@ Each cell has its load capacitors directly above and below it. Each node rises o
 metal4 into its load capacitor's top contact, leaves it at the far end, and steps
 2.65 um sideways into its bank between two dummy units.
 
-Each node's bank is one array of 7 rows of 5 units (2.45 um, 5.5 by 4.05 um
+Each node's bank is one array of 7 rows of 5 units (2.6 um, 5.65 by 4.2 um
 pitch). The outer ring holds 20 dummy units with both plates on vss. The core of
 3 by 5 units is common-centroid about its middle unit, row 1 being nearest the
 strip:
@@ -86,7 +86,7 @@ hang from their own vdd rail with their drains towards the array, and beyond
 them the switches, which hang from the vss rail. Each bit's line runs up past
 the left side of its leaker and takes the leaker's source on the way. The node
 reaches the leaker drains through a gap in the top dummy row. The switches are
-0.65, 1.3, 2.6 and 5.2 um wide, as 1, 1, 2 and 4 fingers, and the leakers 0.42,
+0.75, 1.5, 3.0 and 6.0 um wide, as 1, 1, 2 and 4 fingers, and the leakers 0.42,
 0.84 and 1.68 um single fingers and two fingers of 1.68 um. The outer banks face
 the middle one.
 
@@ -110,87 +110,46 @@ rail is joined to the switch rails at both edges.
 Checks
 ------
 
-The checks were run on the layout at commit d92e0e9, against the netlists of the
-ring, the delay cell and the bank committed at 143d101 with their estimated
-wire-load capacitors left out, because LVS refuses ideal elements. That
-configuration is otherwise the drawn core's configuration. The startup bench in
-it is the committed one with its bottom-plate probes renamed to the flat names
-of the extracted netlist (see Not run).
+The drawn core's configuration (signoff/ring.toml) was run whole with ``signoff
+run`` at commit 1e0ce5a:
 
 ==============================  ==============================================
 Check                           Result
 ==============================  ==============================================
 DRC, Magic full rules           0 errors
 DRC, the kit's KLayout deck     0 errors, one thread
-LVS                             match, 206 devices and 14 ports
-Extraction                      capacitance only, 897 fF of wiring in all
-Startup bench, tt_27C_1v80      met, phase error 0.25°, start 1.65 ns
-Startup bench, ss_n40C_1v62     met, phase error 0.18°, start 2.55 ns
-Startup bench, ff_85C_1v98      met, phase error 0.68°, start 1.22 ns
+LVS                             match, 154 devices once merged, 14 ports
+Extraction                      capacitance only, 966 fF of wiring in all
+Startup bench, three corners    met, phase error 0.60° worst (ff_85C_1v98)
+Planted layout fault            caught by LVS
 ==============================  ==============================================
 
-The DRC, LVS and extraction figures come from ``signoff run`` with ``--only
-drc,lvs,pex``, and the startup figures from ``signoff sim`` of the startup bench
-on the extracted core, one corner each, without mismatch samples. On the
-schematic with its wire loads the same bench gives 0.23°, 0.31° and 0.81°.
+The startup bench ran without mismatch samples in that configuration. Its
+mismatch runs belong to the whole circuit's configuration.
 
-Capacitance per node
---------------------
+Capacitance per net
+-------------------
 
-Extracted capacitance of each ring node, in fF, from the same run. Wiring is
-everything except the node's own MIM plates. The plate columns are the metal4
-over metal3 that Magic counts under the node's own top plates.
+Extracted capacitance of each net of the core, in fF, from the same netlist. A
+ring node's figure includes the metal4 over metal3 that Magic counts under its
+own top plates.
 
-====  ======  ===========  ==========  =====
-Node  Wiring  Bank plates  Load plate  Total
-====  ======  ===========  ==========  =====
-p1    20.63   8.91         2.76        32.29
-n1    20.59   8.91         2.77        32.27
-p2    19.93   8.72         2.76        31.42
-n2    19.97   8.72         2.77        31.47
-p3    20.05   8.91         2.79        31.75
-n3    20.13   8.91         2.80        31.84
-====  ======  ===========  ==========  =====
+==================================  ==============
+Net                                 Extracted (fF)
+==================================  ==============
+p1, n1, p2, n2, p3, n3              33.5 to 34.5
+in1p, in1n                          16.4 to 16.6
+in2p, in2n, in3p, in3n              17.9 to 18.4
+feedn, feedp                        6.0
+loadn, loadp                        16.6 to 17.0
+bank bottom plate, bit 0            8.0
+bank bottom plate, bit 1            9.2
+bank bottom plate, bit 2            14.0
+bank bottom plate, bit 3            21.1
+==================================  ==============
 
-About 3.5 fF of each node's wiring is the path to its four leakers. The same
-strip without them (commit 43c393a, netlists of 60b1b71) gave 16.4 to 17.1 fF.
-About 2.4 fF lies inside the generated transistors of the cell (the inverter's
-and the input gate's fingers beside their neighbours, and the coupling gate's
-contacts beside its guard ring), from the generated cells extracted alone. The
-other nets of a cell carry:
-
-==================================  =============  ================
-Net                                 Estimate (fF)  Extracted (fF)
-==================================  =============  ================
-in1p, in1n                          1              14.2 to 14.3
-in2p, in2n, in3p, in3n              1              15.5 to 16.1
-feedn, feedp                        1              5.1 to 5.2
-loadn, loadp                        6.3            15.7 to 16.1
-==================================  =============  ================
-
-Each bank's bottom plates carry:
-
-=====  ==============  =================
-Bit    Estimate (fF)   Extracted (fF)
-=====  ==============  =================
-0      1.5             7.1
-1      3               7.8
-2      6               11.3
-3      12              15.2
-=====  ==============  =================
-
-The first cell's inputs are lighter because its input gates stand in the same
-half as the inputs that they drive. Both halves of a cell carry the same load.
-The effect on frequency is described in the note on the drawn core's node load.
-
-Not run
--------
-
-The planted layout fault (a bank unit drawn on bit 3 instead of bit 2) was shown
-to fail LVS by one run of the patched script against the same configuration, but
-the faults check itself has not been run, nor has the whole configuration. LVS in
-the drawn core's own configuration fails until the wire-load capacitors are taken
-out of the ring, delay cell and bank netlists. The committed startup bench probes
-the bottom plates as xring.xbank_p1.bot0, which exists only in the schematic's
-hierarchy. The extracted netlist names the same node xring.xbank_p1_bot0, so the
-drawn core's row gives no value with the committed bench.
+About 3.5 fF of each node's wiring is the path to its four leakers. The first
+cell's inputs are lighter because its input gates stand in the same half as the
+inputs that they drive. Both halves of a cell carry the same load. The effect of
+these loads on frequency is described in the notes on the drawn core's node load
+and on sizing on the extracted core.
