@@ -1,10 +1,10 @@
 # device sizes: model, finger width, length, fingers
-set inverter_n  {nfet_01v8_lvt 1.5  0.35 2}
-set inverter_p  {pfet_01v8_lvt 3.45 0.35 2}
-set feed_n      {nfet_01v8 1.8  0.15 1}
-set feed_p      {pfet_01v8 3.65 0.15 2}
-set coupling_n  {nfet_01v8 1.45 0.15 3}
-set tuning_p    {pfet_01v8 3.75 0.15 8}
+set inverter_n  {nfet_01v8_lvt 1.55 0.35 2}
+set inverter_p  {pfet_01v8_lvt 3.6  0.35 2}
+set feed_n      {nfet_01v8 1.55 0.15 1}
+set feed_p      {pfet_01v8 3.1  0.15 2}
+set coupling_n  {nfet_01v8 1.2  0.15 3}
+set tuning_p    {pfet_01v8 3.15 0.15 8}
 set gate_n      {nfet_01v8 2.0  0.15 2}
 set gate_p      {pfet_01v8 4.0  0.15 2}
 set hold_n      {nfet_01v8 0.42 0.15 1}
