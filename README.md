@@ -103,8 +103,11 @@ make test        # builds everything, runs signoff run on each configuration in 
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 
-The decks in bench/ also run by hand from the checkout, with the kit's typical models, for example
-`ROOT=$PWD ngspice -b bench/startup.sp`. The block decks in bench/blocks/ run from their own folder.
+The decks in bench/ also run by hand from the checkout, with the kit's typical models and the ring's
+schematic, for example `ROOT=$PWD ngspice -b bench/tuning.sp`. The startup deck probes the bank's bottom
+plates by the flat names of the extracted netlist (xring.xbank_p1_bot0), so by hand it needs that
+netlist (`signoff extract signoff/ring.toml`, then build/extracted/ninring_ring.spice) in place of
+spice/ring.spice. The block decks in bench/blocks/ run from their own folder.
 `make tuning-typical` runs the tuning deck at 27 °C, which the sign-off's tuning rows leave out.
 
 ## Simulation time
