@@ -62,6 +62,7 @@ proc logic::main {} {
     run "verilator build" [file join $work verilator.log] \
         verilator --binary -j 1 -Wno-ZERODLY --top-module ninring_search_tb \
         --Mdir [file join $work verilator] \
+        [file join $rtl ninring_clock_gate.sv] \
         [file join $rtl ninring_search.sv] \
         [file join $bench ninring_sync_late.sv] \
         [file join $bench ninring_search_tb.sv]
@@ -75,6 +76,7 @@ proc logic::main {} {
     run "iverilog" [file join $work iverilog.log] \
         iverilog -g2012 -Wall -o $image \
         [file join $rtl ninring_sync.sv] \
+        [file join $rtl ninring_clock_gate.sv] \
         [file join $rtl ninring_search.sv] \
         [file join $bench ninring_reset_tb.sv]
     set text [run "reset test" [file join $work reset.log] vvp -n $image]

@@ -5,7 +5,8 @@ export DESIGN_NAME = ninring_search
 export DESIGN_NICKNAME = ninring_search
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_ROOT)/rtl/ninring_sync.sv $(FLOW_ROOT)/rtl/ninring_search.sv
+export VERILOG_FILES = $(FLOW_ROOT)/rtl/ninring_sync.sv $(FLOW_ROOT)/rtl/ninring_clock_gate.sv \
+	$(FLOW_ROOT)/rtl/ninring_search.sv
 export SDC_FILE = $(FLOW_ROOT)/flow/constraint.sdc
 
 # repair at both ends of the range, not at typical alone. Of the kit's 1.60 V and

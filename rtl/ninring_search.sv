@@ -77,6 +77,7 @@ module ninring_search (
     // 39 ns at 55 MHz, and the count must then still be frozen for a full ref cycle.
     logic       running;
     logic       read;
+    logic       next_trial;
     logic       keep;
     logic       dead;
     logic [3:0] trial_bit;
@@ -86,6 +87,7 @@ module ninring_search (
 
     assign running = window || tick != 5'd0;
     assign read = tick == READ_TICK;
+    assign next_trial = read && !dead && bit_index != 2'd0;
     assign keep = count > TARGET;
     assign dead = count < DEAD_BELOW || clear_echo == clear_last;
     assign trial_bit = 4'b0001 << bit_index;
@@ -116,6 +118,35 @@ module ninring_search (
             arm <= 1'b0;
             window <= 1'b0;
             tick <= '0;
+        end else begin
+            arm <= 1'b1;
+
+            if (next_trial || (!running && arm && !done && !fail)) begin
+                window <= 1'b1;
+            end else if (tick == WINDOW_LAST) begin
+                window <= 1'b0;
+            end
+
+            if (running) begin
+                tick <= read ? 5'd0 : tick + 5'd1;
+            end
+        end
+    end
+
+    // decision registers, clocked only on the read edge
+    // The gate also stays open until arm rises, because a simulation that starts in reset sees
+    // no reset edge and applies the reset on clock edges. read is kept as a data enable for the
+    // first edge after release.
+    logic read_clk;
+
+    ninring_clock_gate read_gate (
+        .clk(ref_clk),
+        .enable(read || !arm),
+        .gated_clk(read_clk)
+    );
+
+    always_ff @(posedge read_clk or negedge reset_n) begin
+        if (!reset_n) begin
             bit_index <= 2'd3;
             band <= 4'b1000;
             done <= 1'b0;
@@ -125,40 +156,25 @@ module ninring_search (
             cleared_any <= 1'b0;
             kept_distance <= '0;
             cleared_distance <= '0;
-        end else begin
-            arm <= 1'b1;
-
-            if (!running && arm && !done && !fail) begin
-                window <= 1'b1;
-            end else if (tick == WINDOW_LAST) begin
-                window <= 1'b0;
-            end
-
-            if (running) begin
-                tick <= read ? 5'd0 : tick + 5'd1;
-            end
-
-            if (read) begin
-                clear_last <= clear_echo;
-                if (dead) begin
-                    fail <= 1'b1;
+        end else if (read) begin
+            clear_last <= clear_echo;
+            if (dead) begin
+                fail <= 1'b1;
+            end else begin
+                if (keep) begin
+                    kept_any <= 1'b1;
+                    kept_distance <= distance;
                 end else begin
-                    if (keep) begin
-                        kept_any <= 1'b1;
-                        kept_distance <= distance;
-                    end else begin
-                        cleared_any <= 1'b1;
-                        cleared_distance <= distance;
-                    end
+                    cleared_any <= 1'b1;
+                    cleared_distance <= distance;
+                end
 
-                    if (bit_index != 2'd0) begin
-                        band <= decided | (trial_bit >> 1);
-                        bit_index <= bit_index - 2'd1;
-                        window <= 1'b1;
-                    end else begin
-                        band <= choice;
-                        done <= 1'b1;
-                    end
+                if (bit_index != 2'd0) begin
+                    band <= decided | (trial_bit >> 1);
+                    bit_index <= bit_index - 2'd1;
+                end else begin
+                    band <= choice;
+                    done <= 1'b1;
                 end
             end
         end
