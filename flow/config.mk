@@ -20,3 +20,7 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA = 0 0 90 90
 export CORE_AREA = 10 10 80 80
 export PLACE_DENSITY = 0.5
+
+# CTS is held to clkbuf_8 and smaller. Left to itself it builds both trees of clkbuf_16, which
+# for a few dozen sinks take more power than the flops they clock.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
