@@ -157,9 +157,11 @@ Findings of the project's own runs
 Findings of the review of the first whole circuit
 -------------------------------------------------
 
-Unless a row says otherwise, the figures come from ``signoff run signoff/ninring.toml`` on the schematic
-at commit 6461cfb, with the reworked low-threshold delay cell, the start gates in front of the first
-stage and the 13.5 fF bank units.
+Unless a row says otherwise, the figures come from ``signoff run signoff/ninring.toml`` at commit
+2c806c7, the whole CI run on a clean clone, in which every bench simulates the extracted netlist of the
+drawn core (the converter, prescaler and clamp on their schematics). Its calibration bench timed out at
+tt_27C_1v80 on a machine shared with other runs, so the calibration figures at ss and ff come from
+``signoff sim`` of the same bench at commit 452818b, which has the same core.
 
 .. list-table::
    :header-rows: 1
@@ -180,30 +182,33 @@ stage and the 13.5 fF bank units.
        while en is low, because a stopped TSPC leaves dynamic nodes floating.
      - The project's row idle_current (bench/idle.sp, 1 s transient, clamp divider taken off) at every
        corner.
-     - Met. 0.025 uA at tt, 0.0002 uA at ss and 5.04 uA at ff_85C_1v98, against 10 uA. Before the
-       prescaler's supply was cut the ring alone was fixed and the IP still drew 16.0 and 55.7 uA at tt
-       and ff (note on the supply current with en low).
+     - Met. 8.45 uA at worst (ff_85C_1v98) against 10 uA on the extracted core, whose wider devices
+       leak more than the schematic of commit 6461cfb did (5.04 uA). Before the prescaler's supply was
+       cut the ring alone was fixed and the IP still drew 16.0 and 55.7 uA at tt and ff (note on the
+       supply current with en low).
    * - R2
      - The tuning branch carried DC, contrary to its comment.
      - minor
-     - The comment beside the reworked cell's tuning pfet states the DC (about 30 uA a half at tt and
-       mid-scale), and the ring's power includes it.
-     - The delay-cell study's stage and through-current columns (``make cell-study``).
+     - The comment beside the reworked cell's tuning pfet states the DC (about 34 uA a half at tt and
+       mid-scale with the kept sizes), and the ring's power includes it.
+     - The delay-cell study's stage and through-current columns (``make cell-study``), and the same
+       study of the kept sizes on the schematic (``tclsh bench/study/study.tcl`` with the kept widths
+       set, commit d415ebb), which gave 33.6 uA at tt, 5.5 uA at ss_n40C_1v62 and 76 uA at ff_85C_1v98.
      - Stated in the netlist. The power row, which includes it, is 2.76 mW at tt.
    * - R3
      - The ring's swing at ff 85 °C stopped 0.13 V short of each rail.
      - minor
      - The low-threshold inverters drive every ring node.
      - The startup bench prints the extremes of each ring node.
-     - 0.113 to 2.008 V at ff_85C_1v98 of 1.98 V, 0.053 to 1.836 V at tt and 0.018 to 1.660 V at ss
-       (``signoff sim`` at commit 2c11ce8).
+     - 0.109 to 1.996 V at ff_85C_1v98 of 1.98 V, 0.050 to 1.827 V at tt and 0.014 to 1.658 V at ss on the
+       extracted core.
    * - R4
      - Off bank units pulled their bottom plates below vss.
      - minor
      - A leaking pfet per bit from the bottom plate to vdd keeps the plate up while its switch is off.
      - The startup bench prints the lowest bottom plate of the off units.
-     - +0.11 V at ff_85C_1v98 and +0.29 V at tt (met), but -0.52 V at ss_n40C_1v62, where the leakers are
-       weakest (``signoff sim`` at commit 2c11ce8). The finding's case, ff 85 °C, is met.
+     - +0.09 V at ff_85C_1v98 and +0.32 V at tt (met), but -0.52 V at ss_n40C_1v62, where the leakers are
+       weakest, on the extracted core. The finding's case, ff 85 °C, is met.
    * - R5
      - The clamp's comments gave on-resistances two to three times too low.
      - minor
@@ -219,17 +224,19 @@ stage and the 13.5 fF bank units.
        among them, and kept the one with the least spread.
      - The delay-cell study table (``make cell-study``), the tuning rows at every corner and temperature
        end, and freq_calibrated.
-     - Partly met. The band-0 spread fell from 2.51 to 2.12 times in the study table, and freq_calibrated
-       is met at every corner and temperature end, but the bank is still used from band 0 at ss to band
-       15 at ff, so nothing is left for extraction. tuning_fall is 8.4% at ss cold (listed in
-       signoff/pending).
+     - Partly met. The band-0 spread fell from 2.51 to 2.12 times in the study table and to 2.08 times on
+       the extracted core (note on sizing on the extracted core). freq_calibrated is met at every corner
+       and temperature end on the extracted core (448.6 MHz on band 0 at ss_n40C_1v62 and -40 °C, 506.5
+       MHz on band 15 at ff_85C_1v98 and -40 °C), but the bank is used from band 0 to band 15. tuning_fall
+       is 8.1% at ss cold (listed in signoff/pending).
    * - R7
      - The phase over mismatch held with 0.5° to spare.
      - serious
      - Inverters at L = 0.35 um with 0.8 um2 of gate, sized for matching.
      - start_phase_mismatch at every corner; ``make startup-mismatch`` runs 100 samples at each corner.
-     - start_phase_mismatch is 3.04° at worst (ss_n40C_1v62), inside the 7° design goal. The 100-sample
-       target has not been run on the reworked cell.
+     - Met. start_phase_mismatch is 2.24° at worst (ss_n40C_1v62) over 20 samples, and ``make
+       startup-mismatch`` at commit 452818b gave 2.25° at worst over 100 samples a corner, with no
+       failure (note on start-up over 100 mismatch samples).
    * - R8
      - Figures from several runs, a wrong block diagram and the kit's install path in decks.
      - minor
@@ -254,7 +261,7 @@ stage and the 13.5 fF bank units.
      - serious
      - The bench finds the ideal band by forced codes and runs it and its neighbours at 0.2 and 1.0 V.
      - antiphase_lock (20 samples at each corner) and antiphase_lock_temperature (both temperature ends).
-     - Met. 3.51° at worst with mismatch and 0.53° at the temperature ends.
+     - Met. 2.23° at worst with mismatch and 0.57° at the temperature ends, on the extracted core.
    * - R12
      - The plan's positive-gain example still had negative gain and drew DC.
      - serious
@@ -275,17 +282,18 @@ stage and the 13.5 fF bank units.
      - serious
      - Rise and fall judged at the band each corner lands on and its neighbours.
      - tuning_rise and tuning_fall at every corner and temperature end.
-     - Missed. The rise is 13.2 to 14.1% at 85 °C at every corner, and the fall 8.4% at ss cold (listed
-       in signoff/pending). The extracted core has not been run yet.
+     - Missed on the extracted core. The rise is 10.7% at worst (ff_85C_1v98, 85 °C) and the fall 8.1%
+       (ss_n40C_1v62, -40 °C), listed in signoff/pending. The sizing runs on the extracted core traded
+       tuning for the speed that the slow corner needs (note on sizing on the extracted core).
    * - R15
      - The spread budget left out the bank's own capacitor corners.
      - serious
      - The two-x bound with the capacitor corners and an 8% extraction allowance.
      - Forced codes with 8% more node capacitance (the tuning deck's allowance option and the study).
-     - Missed. The slow extreme lands on band 0 on the schematic, and with 8% more node capacitance band
-       0 at ss_n40C_1v62 runs at 396 MHz (``make cell-study`` at commit 986b25d). The extracted core
-       lands on band 2 at tt (x = 0.073), so the bank must be re-sized on the extracted netlist (listed in
-       signoff/pending).
+     - Partly met. The core was re-sized on its extracted netlist, where x is 0.066 and the slow extreme
+       still lands on band 0, so the target of an ideal band between 2 and 15 at every corner is missed
+       (listed in signoff/pending as ring_spread). Both extremes land within 10% of 480 MHz. Bank units
+       over 2.6 um, which would raise x, fail met3.3c in the drawn array.
    * - R16
      - The model has no cal pin.
      - minor
@@ -297,4 +305,5 @@ stage and the 13.5 fF bank units.
      - serious
      - The reworked cell, and the antiphase rows on the landed bands.
      - As R11.
-     - Met. The first ring gave 12.27° there on the same bench; the reworked one gives 0.52°.
+     - Met. The first ring gave 12.27° there on the same bench; the extracted core gives 0.57° at worst
+       over both temperature ends.

@@ -24,7 +24,7 @@ xmc2 loadp outn vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 p
 
 * tuning
 * While feedn is high and outp has not yet fallen, xmt1 and xmc1 conduct together, so the branch
-* carries DC from vdd to vss for part of each cycle (about 30 uA a half at tt and mid-scale).
+* carries DC from vdd to vss for part of each cycle (about 34 uA a half at tt and mid-scale).
 xmt1 loadn vctrl feedn vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98 ; minimum length, still on at 0.54 V at ss and -40 C
 xmt2 loadp vctrl feedp vdd sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=50.98 ps=50.98 ; mirror of xmt1
 .ends ninring_delay_cell
