@@ -1,67 +1,76 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module ninring_vco(vctrl, b0, b1, b2, b3, outp, outn, vdd, vss);
-    inout vctrl, b0, b1, b2, b3, outp, outn, vdd, vss;
-    electrical vctrl, b0, b1, b2, b3, outp, outn, vdd, vss;
-    electrical phase;
+module ninring_vco(vctrl, en, cal, b0, b1, b2, b3, clk_out, clk_div4, vdd, vss);
+    inout vctrl, en, cal, b0, b1, b2, b3, clk_out, clk_div4, vdd, vss;
+    electrical vctrl, en, cal, b0, b1, b2, b3, clk_out, clk_div4, vdd, vss;
+    electrical phase, since_enable;
 
-    // tuning law of the fitted band, with a second knee where the tuning pfet
-    // also conducts from its load side
-    parameter real f_off = 480e6;
-    parameter real gain = 300e6;
-    parameter real vt = 0.8;
-    parameter real gain_low = 0;
-    parameter real v_low = 0.3;
-    parameter real slope = 0.05 from (0:inf);
+`include "cards/tt_27C_1v80.va"
 
-    // other bands scale the period linearly with code
-    parameter integer band_ref = 8 from [0:15];
-    parameter real band_step = 0.16 from [0:inf);
-
-    parameter real f_min = 1e6 from (0:inf);
+    // output and sampling
+    parameter real r_out = 100 from (0:inf);
     parameter real sharpness = 4 from (0:inf);
+    parameter real steps_per_period = 50 from [8:inf);
 
-    real supply, drive, drive_low, code, frequency, wave;
+    real supply, overdrive, share, lsb, code, period, frequency, enabled, calibrating, running;
 
     // softplus, written to stay finite far above the knee
-    analog function real overdrive;
+    analog function real softplus;
         input excess, width;
         real excess, width;
         if (excess > 40 * width)
-            overdrive = excess;
+            softplus = excess;
         else
-            overdrive = width * ln(1 + exp(excess / width));
+            softplus = width * ln(1 + exp(excess / width));
     endfunction
 
     analog function real level;
-        input bit, threshold;
-        real bit, threshold;
-        level = 0.5 * (1 + tanh((bit - threshold) / 0.02));
+        input value, threshold;
+        real value, threshold;
+        level = 0.5 * (1 + tanh((value - threshold) / 0.02));
     endfunction
 
     analog begin
         supply = V(vdd, vss);
-
-        drive = overdrive(supply - V(vctrl, vss) - vt, slope);
-        drive_low = overdrive(v_low - V(vctrl, vss), slope);
-
-        code = level(V(b0, vss), supply / 2) + 2 * level(V(b1, vss), supply / 2)
+        enabled = level(V(en, vss), supply / 2);
+        calibrating = level(V(cal, vss), supply / 2);
+        lsb = level(V(b0, vss), supply / 2);
+        code = lsb + 2 * level(V(b1, vss), supply / 2)
             + 4 * level(V(b2, vss), supply / 2) + 8 * level(V(b3, vss), supply / 2);
-        frequency = (f_off + gain * drive + gain_low * drive_low)
-            * (1 + band_step * band_ref) / (1 + band_step * code);
-        if (frequency < f_min)
-            frequency = f_min;
+
+        // tuning pfet and band law
+        overdrive = softplus(supply - V(vctrl, vss) - vt, knee);
+        share = overdrive_half / (overdrive_half + overdrive);
+        period = base + (code - lsb) * step + lsb * lsb_step + code * code * bend
+            + (tune + code * tune_step) * share;
+        frequency = 1 / max(period, 1e-12);
+
+        // Time since en rose, in ns. It drains within a nanosecond once en falls.
+        I(since_enable) <+ 1e-12 * ddt(V(since_enable));
+        if ($abstime > 0)
+            I(since_enable) <+ -1e-3 * enabled;
+        I(since_enable) <+ (1e-12 + 1e-3 * (1 - enabled)) * V(since_enable);
+        running = enabled * 0.5 * (1 + tanh((V(since_enable) - start_ns) / 0.05));
 
         // Phase in cycles. The leak gives the node a DC path, and the drive is held off at
         // time zero because analysis("static") reads false in ngspice's operating point.
         I(phase) <+ 1e-9 * ddt(V(phase));
         if ($abstime > 0)
-            I(phase) <+ -1e-9 * frequency;
+            I(phase) <+ -1e-9 * running * frequency;
         I(phase) <+ 1e-12 * V(phase);
+        $bound_step(period / steps_per_period);
 
-        wave = tanh(sharpness * sin(2 * `M_PI * V(phase)));
-        V(outp, vss) <+ 0.5 * supply * (1 + wave);
-        V(outn, vss) <+ 0.5 * supply * (1 - wave);
+        // outputs, low until the ring runs; clk_div4 rises with every fourth rise of clk_out
+        I(clk_out, vss) <+ (V(clk_out, vss)
+            - running * 0.5 * supply * (1 - tanh(sharpness * cos(2 * `M_PI * V(phase))))) / r_out;
+        I(clk_div4, vss) <+ (V(clk_div4, vss)
+            - running * 0.5 * supply * (1 + tanh(sharpness * sin(`M_PI * (V(phase) - 0.25) / 2)))) / r_out;
+
+        // supply current of the running ring and of the clamp divider
+        I(vdd, vss) <+ enabled * supply_current + calibrating * supply / clamp_divider;
+
+        // clamp toward its tap through the divider and the transmission gate
+        I(vctrl, vss) <+ calibrating * (V(vctrl, vss) - clamp_ratio * supply) / clamp_resistance;
     end
 endmodule

@@ -15,74 +15,105 @@ proc near {name script expected tolerance} {
     }
 }
 
-proc synthetic {params supply controls} {
-    set frequencies {}
-    foreach control $controls {
-        lappend frequencies [fit::law $params $supply $control]
+proc synthetic {card supply points} {
+    set measured {}
+    foreach point $points {
+        lassign $point code control
+        lappend measured [list $code $control [fit::law $card $supply $control $code]]
     }
-    return $frequencies
+    return $measured
 }
 
-# law, known answers: each knee well passed, at its edge, and both pfet terms off
-set falling {f_off 400.0 gain 300.0 vt 0.7 gain_low 200.0 v_low 0.3 slope 0.05}
-near "law above the first knee" {fit::law $falling 1.8 0.6} 550.0254 1e-6
-near "law above both knees" {fit::law $falling 1.8 0.1} 740.1815 1e-6
-near "law with the pfet off" {fit::law $falling 1.8 1.6} 400.0007 1e-6
-near "law at the first knee" {fit::law $falling 1.8 1.1} \
-    [expr {400.0 + 300.0 * 0.05 * log(2.0) + 200.0 * 0.05 * log(1.0 + exp(-16.0))}] 1e-9
+# every band at the band controls and band 5 at the fit controls, as the bench takes them
+proc bench_points {} {
+    global band_controls fit_controls
+    set points {}
+    for {set code 0} {$code < 16} {incr code} {
+        if {$code != 5} {
+            foreach control $band_controls {
+                lappend points [list $code $control]
+            }
+        }
+    }
+    foreach control $fit_controls {
+        lappend points [list 5 $control]
+    }
+    return $points
+}
+
+# law, known answers: pfet well on, at its knee and off
+set card [dict create vt 0.8 knee 0.05 overdrive_half 0.4 base 1.2 step 0.08 lsb_step 0.06 \
+    bend -0.0005 tune 0.7 tune_step 0.06]
+near "share with the pfet off" {fit::share $card 1.8 1.6} 1.0 1e-6
+near "share at the knee" {fit::share $card 1.8 1.0} [expr {0.4 / (0.4 + 0.05 * log(2.0))}] 1e-9
+near "share well on" {fit::share $card 1.8 0.2} [expr {0.4 / (0.4 + 0.8)}] 1e-6
+near "period of band 0, pfet off" {fit::period $card 1.8 1.6 0} 1.9 1e-6
+near "period of band 1, pfet off" {fit::period $card 1.8 1.6 1} [expr {1.9 + 0.06 - 0.0005 + 0.06}] 1e-6
+near "period of band 6, pfet off" {fit::period $card 1.8 1.6 6} [expr {1.9 + 6 * 0.08 - 36 * 0.0005 + 6 * 0.06}] 1e-6
+near "frequency of band 6, pfet well on" {fit::law $card 1.8 0.2 6} \
+    [expr {1e3 / (1.2 + 6 * 0.08 - 36 * 0.0005 + (0.7 + 6 * 0.06) / 3.0)}] 1e-9
 near "knee width at 27 C" {fit::knee 27} 0.05173 1e-3
 near "knee width at -40 C" {fit::knee -40} 0.04018 1e-3
+fails "garbled temperature" {fit::knee warm}
 
-# fit recovers the parameters it was made from, either tuning sign, either order
-set supply 1.62
-set slope [fit::knee -40]
-set rising [dict create f_off 520.0 gain -180.0 vt 0.87 gain_low -150.0 v_low 0.35 slope $slope]
-set falling [dict create f_off 420.0 gain 480.0 vt 1.03 gain_low 300.0 v_low 0.25 slope $slope]
-foreach {case params} [list rising $rising falling $falling] {
-    foreach {order controls} {forward {0.15 0.3 0.45 0.75 0.9 1.05} reversed {1.05 0.9 0.75 0.45 0.3 0.15}} {
-        set found [fit::tuning $supply $slope $controls [synthetic $params $supply $controls]]
-        foreach name {f_off gain vt gain_low v_low} {
-            near "$case $order $name" {dict get $found $name} [dict get $params $name] 1e-4
+# the fit recovers the card it was made from, the points in either order
+foreach {corner supply temperature made} [list \
+        typical 1.8 27 [dict create vt 0.9 overdrive_half 0.55 base 1.17 step 0.08 lsb_step 0.066 \
+            bend -0.0005 tune 0.68 tune_step 0.058] \
+        slow 1.62 -40 [dict create vt 0.62 overdrive_half 0.25 base 1.4 step 0.1 lsb_step 0.08 \
+            bend 0.0004 tune 0.9 tune_step 0.07]] {
+    dict set made knee [fit::knee $temperature]
+    set points [synthetic $made $supply [bench_points]]
+    foreach order {forward reversed} {
+        if {$order eq "reversed"} {
+            set points [lreverse $points]
         }
-        near "$case $order residual" {expr {[fit::residual_pct $found $supply $controls [synthetic $params $supply $controls]] + 1.0}} 1.0 1e-6
+        set found [fit::fit $supply [fit::knee $temperature] $points]
+        near "$corner $order vt" {dict get $found vt} [dict get $made vt] 0.01
+        near "$corner $order overdrive_half" {dict get $found overdrive_half} [dict get $made overdrive_half] 0.02
+        foreach control {0.2 0.6 1.0} {
+            near "$corner $order band 5 at $control V" {fit::law $found $supply $control 5} \
+                [fit::law $made $supply $control 5] 2e-4
+        }
+        check "$corner $order residual" {expr {[fit::residual_pct $found $supply $points] < 0.05}} 1
     }
 }
 
-# a threshold past the pfet's range stays inside it, and the law still fits
-set beyond [dict create f_off 420.0 gain 480.0 vt 1.6 gain_low 0.0 v_low 0.2 slope $slope]
-set frequencies [synthetic $beyond 1.98 $fit_controls]
-set found [fit::tuning 1.98 $slope $fit_controls $frequencies]
-check "vt inside the pfet's range" {expr {[dict get $found vt] >= 0.2 && [dict get $found vt] <= 1.4}} 1
-check "vt past the range, residual" {expr {[fit::residual_pct $found 1.98 $fit_controls $frequencies] < 0.1}} 1
-
-# terms of opposite sign, which one pfet cannot give, are not fitted
-set opposite [dict create f_off 420.0 gain 480.0 vt 1.03 gain_low -300.0 v_low 0.25 slope $slope]
-set found [fit::tuning $supply $slope $fit_controls [synthetic $opposite $supply $fit_controls]]
-check "terms of one sign" {expr {[dict get $found gain] * [dict get $found gain_low] >= 0}} 1
-
-# a band that does not tune at all
-set found [fit::tuning 1.62 $slope $fit_controls {450.0 450.0 450.0 450.0 450.0 450.0}]
-near "flat band" {fit::law $found 1.62 0.6} 450.0 1e-6
-
-# one point 2% high where the pfet is off, which the fit spreads over the flat part
-set controls $fit_controls
-set frequencies [synthetic $falling $supply $controls]
-lset frequencies 4 [expr {[lindex $frequencies 4] * 1.02}]
-set found [fit::tuning $supply $slope $controls $frequencies]
-set residual [fit::residual_pct $found $supply $controls $frequencies]
+# one point 2% high, which the fit spreads over the others
+set made [dict create vt 0.9 knee 0.0517 overdrive_half 0.55 base 1.17 step 0.08 lsb_step 0.066 \
+    bend -0.0005 tune 0.68 tune_step 0.058]
+set points [synthetic $made 1.8 [bench_points]]
+lset points 10 2 [expr {[lindex $points 10 2] * 1.02}]
+set residual [fit::residual_pct [fit::fit 1.8 0.0517 $points] 1.8 $points]
 check "one point 2% high" {expr {$residual > 1.0 && $residual < 2.0}} 1
 
-# residual of a given law, known answer
-check "residual of a doubled law" {format %.3f [fit::residual_pct {f_off 200.0 gain 0.0 vt 0.5 gain_low 0.0 v_low 0.2 slope 0.05} 1.8 {0.2 1.0} {100.0 100.0}]} 100.000
+# Two bank bits swapped move the band law off its line, which the fit cannot follow.
+set swapped {}
+foreach point [bench_points] {
+    lassign $point code control
+    set weight [expr {$code + 2 * (($code >> 1) & 1) - 2 * (($code >> 2) & 1)}]
+    set period [fit::period $made 1.8 $control $weight]
+    lappend swapped [list $code $control [expr {1e3 / $period}]]
+}
+set residual [fit::residual_pct [fit::fit 1.8 0.0517 $swapped] 1.8 $swapped]
+check "bits swapped" {expr {$residual > 5.0}} 1
 
-# fit fails on bad or too few points, or when it cannot converge
-fails "too few points" {fit::tuning 1.8 0.05 {0.2 0.4 0.6 0.8 1.0} {500 490 480 470 460}}
-fails "lengths differ" {fit::tuning 1.8 0.05 {0.15 0.3 0.45 0.75 0.9} {500 480 460 440}}
-fails "garbled frequency" {fit::tuning 1.8 0.05 {0.15 0.3 0.45 0.75 0.9 1.05} {500 480 x 440 430 420}}
-fails "nan frequency" {fit::tuning 1.8 0.05 {0.15 0.3 0.45 0.75 0.9 1.05} {500 480 NaN 440 430 420}}
-fails "negative frequency" {fit::tuning 1.8 0.05 {0.15 0.3 0.45 0.75 0.9 1.05} {500 480 -460 440 430 420}}
-fails "no iterations to converge" {fit::tuning $supply $slope $controls [synthetic $falling $supply $controls] 1}
-fails "garbled temperature" {fit::knee warm}
+# residual of a given law, known answer
+set doubled [dict create vt 0.8 knee 0.05 overdrive_half 0.4 base 1.0 step 0.0 lsb_step 0.0 \
+    bend 0.0 tune 0.0 tune_step 0.0]
+check "residual of a doubled law" {format %.3f [fit::residual_pct $doubled 1.8 {{0 0.2 500.0} {3 1.0 500.0}}]} 100.000
+
+# the fit fails on bad or too few points
+set good [synthetic $made 1.8 [bench_points]]
+fails "too few points" {fit::fit 1.8 0.05 [lrange $good 0 10]}
+fails "one control voltage" {fit::fit 1.8 0.05 [lsearch -all -inline -index 1 $good 0.6]}
+fails "garbled frequency" {fit::fit 1.8 0.05 [lreplace $good 3 3 {3 0.6 x}]}
+fails "nan frequency" {fit::fit 1.8 0.05 [lreplace $good 3 3 {3 0.6 NaN}]}
+fails "negative frequency" {fit::fit 1.8 0.05 [lreplace $good 3 3 {3 0.6 -400.0}]}
+fails "code out of range" {fit::fit 1.8 0.05 [lreplace $good 3 3 {16 0.6 400.0}]}
+fails "short point" {fit::fit 1.8 0.05 [lreplace $good 3 3 {3 0.6}]}
+set beyond [synthetic [dict replace $made vt 1.6 overdrive_half 0.1] 1.8 [bench_points]]
+fails "a threshold beyond the pfet's range" {fit::fit 1.8 0.0517 $beyond}
 
 # error against the transistors, worst in either order and either sign
 check "error known answer" {format %.3f [fit::error_pct {500.0 490.0 480.0} {500.0 500.0 500.0}]} 4.000
@@ -96,58 +127,117 @@ fails "error lengths differ" {fit::error_pct {500.0 490.0} {500.0}}
 fails "error garbled" {fit::error_pct {500.0 abc} {500.0 500.0}}
 fails "error dead transistors" {fit::error_pct {500.0} {0.0}}
 
-# band law, 1/f = (1 + 0.2 c)/f0
-set codes {8 4 6 5}
-set bands {}
-foreach code $codes {
-    lappend bands [expr {1000.0 / (1.0 + 0.2 * $code)}]
-}
-near "band step" {fit::band_step $codes $bands} 0.2 1e-9
-check "first code" {fit::first_code $codes $bands 480.0} 5
-check "first code, fast end" {fit::first_code $codes $bands 2000.0} 0
-check "first code, slow end" {fit::first_code $codes $bands 100.0} 15
-fails "band step from one code" {fit::band_step {4 4} {500.0 500.0}}
-fails "band periods falling with code" {fit::band_step {4 8} {400.0 500.0}}
-fails "band step garbled" {fit::band_step {4 8} {500.0 x}}
+# clamp from two forced voltages: 0.6 V tap through 6 kohm, 72 uA divider at 1.8 V
+set tap [thevenin 1.8 {0.3 0.9} [expr {0.3 / 6e3}] 7.3e-5 [expr {-0.3 / 6e3}] 7.1e-5]
+near "clamp ratio" {dict get $tap clamp_ratio} [expr {1.0 / 3.0}] 1e-9
+near "clamp resistance" {dict get $tap clamp_resistance} 6e3 1e-9
+near "clamp divider" {dict get $tap clamp_divider} 2.5e4 1e-9
+set offset [thevenin 1.8 {0.3 0.9} [expr {0.1 / 6e3}] 7.2e-5 [expr {-0.5 / 6e3}] 7.2e-5]
+near "clamp ratio, tap low" {dict get $offset clamp_ratio} [expr {0.4 / 1.8}] 1e-9
+fails "clamp pushing away" {thevenin 1.8 {0.3 0.9} -5e-5 7.2e-5 5e-5 7.2e-5}
+fails "clamp forced voltages swapped" {thevenin 1.8 {0.9 0.3} 5e-5 7.2e-5 -5e-5 7.2e-5}
+fails "clamp garbled" {thevenin 1.8 {0.3 0.9} 5e-5 x -5e-5 7.2e-5}
+fails "clamp without divider current" {thevenin 1.8 {0.3 0.9} 5e-5 0 -5e-5 0}
 
-# frequency from a run's rises, parsed from a log
-set log {
-first_0             =  1.000000e-08 targ=  1.000000e-08 trig=  0.000000e+00
-last_0              =  1.833333e-08 targ=  1.833333e-08 trig=  0.000000e+00
-first_1             =  1.200000e-08
-last_1              =  1.100000e-08
-first_2             =  1.000000e-08
- meas tran last_2 when v(clk_out)=0.9 rise=5 td=10n failed!
-}
-set found [measure::values $log]
-near "frequency of four periods" {frequency $found 0 4} 480.0 1e-6
-fails "rises out of order" {frequency $found 1 4}
-fails "failed measure" {frequency $found 2 4}
-fails "missing measure" {frequency $found 3 4}
-
-# helpers of the decks
-check "label" {label 0.54} 0v54
-check "model card" {model_card {f_off 400.0 gain -120.5 vt 0.85 gain_low 20.0 v_low 0.3 slope 0.05} 6 0.16} \
-    ".model ring ninring_vco f_off=4.000000e+08 gain=-1.205000e+08 vt=0.850000 gain_low=2.000000e+07 v_low=0.300000 slope=0.050000 band_ref=6 band_step=0.160000"
-
-# The compiled model against the law, measured from its own outputs. Code 5 runs one
-# step slower than the fitted code 4, so a wrong band law or bit order shows too.
-set osdi [file join $root build model ninring_vco.osdi]
+# cards: periods in ns here and in s in the model, read back as written
+set full [dict merge $made [dict create start_ns 3.2 supply_current 1.9e-3 clamp_ratio 0.333 \
+    clamp_resistance 6.1e3 clamp_divider 2.5e4]]
+check "model line" {string match ".model vco_card ninring_vco vt=9.000000e-01 knee=5.170000e-02 overdrive_half=5.500000e-01 base=1.170000e-09 *" \
+    [card::model_line $full]} 1
+check "model line, base in s" {regexp { base=1\.170000e-09 } [card::model_line $full]} 1
 set dir [file join $root build model test]
 file mkdir $dir
+set path [file join $dir card.va]
+set handle [open $path w]
+puts -nonewline $handle [card::text $full tt_27C_1v80]
+close $handle
+set back [card::read $path]
+foreach name {vt base bend start_ns clamp_divider} {
+    near "card read back, $name" {dict get $back $name} [dict get $full $name] 1e-6
+}
+check "card first line" {string match "// generated by bench/model.tcl*" [lindex [split [card::text $full tt] "\n"] 0]} 1
+fails "card without a value" {card::text [dict remove $full tune] tt}
+fails "card file missing" {card::read [file join $dir missing.va]}
+set handle [open $path a]
+puts $handle "parameter real vt = fast;"
+close $handle
+fails "card file garbled" {card::read $path}
+
+# frequency and current of a run, parsed from a log
+set log {
+frequency_0 = 4.800000000e+08
+current_0 = -1.9e-03
+frequency_1 = 4.7e+08
+Error: frequency: d has no two whole periods between 8e-09 and 2.8e-08 s
+ meas tran current_1 avg i(vdd) from=8n to=28n failed!
+}
+set found [measure::values $log]
+near "frequency of a run" {expr {[measure::value $found frequency_0] / 1e6}} 480.0 1e-9
+fails "failed current" {measure::value $found current_1}
+fails "missing run" {measure::value $found frequency_2}
+check "log with an error line" {expr {[measure::log_problem $log] ne ""}} 1
+
+# The compiled model against its law. Code 6 has bits 1 and 2 set and code 9 bits 0 and 3,
+# so a wrong bit order or weight shows too.
+set osdi [file join $root build model ninring_vco.osdi]
 set vdd 1.8
-set law {f_off 400.0 gain 300.0 vt 0.7 gain_low 200.0 v_low 0.4 slope 0.05}
+set half 0.9
+set runs {{6 0.2} {6 1.0} {9 0.6} {0 1.3}}
 if {![file exists $osdi]} {
     incr failed
     puts "FAIL compiled model: $osdi is missing; run make model"
-} elseif {[catch {model_runs test [model_card $law 4 0.2] 5 {0.2 0.8 1.3}} modelled]} {
+} elseif {[catch {model_runs test [card::model_line $full] $runs} modelled]} {
     incr failed
     puts "FAIL compiled model: $modelled"
 } else {
-    set scale [expr {(1.0 + 0.2 * 4) / (1.0 + 0.2 * 5)}]
-    near "model above both knees" {lindex $modelled 0} [expr {[fit::law $law 1.8 0.2] * $scale}] 5e-4
-    near "model above the first knee" {lindex $modelled 1} [expr {[fit::law $law 1.8 0.8] * $scale}] 5e-4
-    near "model with the pfet off" {lindex $modelled 2} [expr {[fit::law $law 1.8 1.3] * $scale}] 5e-4
+    foreach run $runs frequency $modelled {
+        lassign $run code control
+        near "model at code $code and $control V" {set frequency} [fit::law $full 1.8 $control $code] 5e-4
+    }
+}
+
+# the same model with a 1 ns maximum step
+if {[catch {
+    set fine [model_runs fine [card::model_line $full] {{6 0.6}} 60n "0 20p"]
+    set coarse [model_runs coarse [card::model_line $full] {{6 0.6}} 60n "0 1n"]
+} message]} {
+    incr failed
+    puts "FAIL model step: $message"
+} else {
+    check "1 ns maximum step within 0.5%" {expr {[fit::error_pct $coarse $fine] < 0.5}} 1
+}
+
+# enable delay, supply current and clamp of the compiled model: en at 0.55 ns, cal from
+# 15 ns, and vctrl from 0 V through as much resistance as the clamp's
+set text [string map {"vcal cal 0 0" "vcal cal 0 pwl(0 0 15n 0 15.1n 1.8)"
+    "rcontrol control_source vctrl 50" "rcontrol control_source vctrl 6.1k"
+    "control=0.6" "control=0"} [model_deck "ninring model pins" [card::model_line $full]]]
+append text {
+.control
+pre_osdi @OSDI@
+set num_threads=1
+tran 20p 30n
+meas tran first_rise when v(clk_out)=0.9 rise=1
+meas tran idle avg i(vdd) from=0.1n to=0.4n
+meas tran running avg i(vdd) from=5n to=15n
+meas tran calibrating avg i(vdd) from=20n to=30n
+meas tran free find v(vctrl) at=14n
+meas tran pulled find v(vctrl) at=30n
+.endc
+.end
+}
+if {[catch {simulate pins [string map [list @OSDI@ $osdi] $text]} found]} {
+    incr failed
+    puts "FAIL model pins: $found"
+} else {
+    set quarter [expr {0.25e3 / [fit::law $full 1.8 0.0 0]}]
+    near "first rise after the enable delay" {measure::value $found first_rise} \
+        [expr {0.55e-9 + 3.2e-9 + $quarter * 1e-9}] 0.02
+    check "no current with en and cal low" {expr {abs([measure::value $found idle]) < 1e-9}} 1
+    near "running current" {expr {-[measure::value $found running]}} 1.9e-3 1e-3
+    near "running current and divider" {expr {-[measure::value $found calibrating]}} [expr {1.9e-3 + 1.8 / 2.5e4}] 1e-3
+    check "vctrl free with cal low" {expr {abs([measure::value $found free]) < 1e-6}} 1
+    near "vctrl pulled through the clamp" {measure::value $found pulled} [expr {0.333 * 1.8 / 2.0}] 1e-3
 }
 
 finish
