@@ -10,13 +10,13 @@ proc simulate {name text} {
 
 # The closed loop of the calibration bench, with the analog top given as text. The
 # search, its bridges, the buffers and the loads are those of the calibration bench.
-proc loop_deck {title vco length {osdi ""}} {
-    global header netlist cosim vdd
-    set half [expr {$vdd / 2.0}]
+# A sweep may delay the reference and give the supply as a waveform.
+proc loop_deck {title vco length {osdi ""} {reference_delay 5n} {supply "{vdd}"}} {
+    global header netlist cosim
     set text "$title\n.include \"$header\"\n.include \"$netlist\"\n"
-    append text [string map [list @COSIM@ $cosim @VCO@ $vco] {
-vdd vdd 0 {vdd}
-vbench vdd_bench 0 {vdd}
+    append text [string map [list @COSIM@ $cosim @VCO@ $vco @DELAY@ $reference_delay @SUPPLY@ $supply] {
+vdd vdd 0 @SUPPLY@
+vbench vdd_bench 0 @SUPPLY@
 
 * loop filter stand-in and output loads
 xfilter vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -24,7 +24,7 @@ xclkload clk_out 0 0 vdd_bench vdd_bench clk_load sky130_fd_sc_hd__clkbuf_4
 xdivload clk_div4 0 0 vdd_bench vdd_bench div_clock sky130_fd_sc_hd__clkbuf_1
 
 * reference, reset and enable through 50 ohm with 100 ps edges
-vref ref_source 0 pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
+vref ref_source 0 pulse(0 {vdd} @DELAY@ 100p 100p 12.4n 25n)
 rref ref_source ref_pad 50
 vrst rst_source 0 pwl(0 0 0.5u 0 0.5001u {vdd})
 rrst rst_source rst_pad 50
@@ -51,7 +51,9 @@ xfail_buf fail_a 0 0 vdd_bench vdd_bench fail sky130_fd_sc_hd__buf_2
         append text "pre_osdi $osdi\n"
     }
     append text "save v(clk_out) v(done) v(fail) v(b0) v(b1) v(b2) v(b3) v(vctrl) v(cal) i(vdd)\n"
-    append text "tran 20p $length\n"
+    # The model bounds its own step, so ngspice may take up to 40 ps, twice the calibration
+    # bench's. On a 20 ps grid the model's run at ss_n40C_1v62 stopped with a time step too small.
+    append text "tran 40p $length\n"
     append text "meas tran vctrl_release find v(vctrl) at=$::release_s\n"
     return $text
 }
@@ -65,11 +67,11 @@ proc model_vco {card} {
 }
 
 # whole search through the model: landing, time, frequency and power after done
-proc model_loop {card} {
+proc model_loop {name card {reference_delay 5n} {supply "{vdd}"}} {
     global vdd
     set half [expr {$vdd / 2.0}]
     set text [loop_deck "ninring closed-loop calibration through the model" [model_vco $card] 2.8u \
-        [file join $::root build model ninring_vco.osdi]]
+        [file join $::root build model ninring_vco.osdi] $reference_delay $supply]
     append text [string map [list @HALF@ $half] {
 meas tran t_done when v(done)=@HALF@ rise=1
 let t_window = t_done + 100n
@@ -86,7 +88,7 @@ meas tran vctrl_after find v(vctrl) at=t_first
 .endc
 .end
 }]
-    return [simulate model_loop $text]
+    return [simulate $name $text]
 }
 
 # the transistors up to reset release, where the clamp has held vctrl since time zero
@@ -96,19 +98,9 @@ proc transistor_release {} {
     return [measure::value [simulate transistor_release $text] vctrl_release]
 }
 
-proc main {} {
-    global root header netlist dir vdd cosim release_s
-    set root [pwd]
-    lassign [measure::settings {HEADER NETLIST DIR VDD CORNER}] header netlist dir vdd corner
-    set cosim [file join $root build cosim ninring_search.so]
-    foreach needed [list $cosim [file join $root build model ninring_vco.osdi]] {
-        if {![file exists $needed]} {
-            error "$needed is missing; run make cosim model first"
-        }
-    }
-    set card [card::model_line [card::read [file join $root model cards $corner.va]]]
-
-    set found [model_loop $card]
+# landing and timing of one closed-loop run
+proc outcome {found} {
+    global vdd release_s
     set half [expr {$vdd / 2.0}]
     if {[measure::value $found level_fail] > $half} {
         error "the search raised fail"
@@ -117,19 +109,45 @@ proc main {} {
     foreach bit {0 1 2 3} {
         lappend levels [measure::value $found level_b$bit]
     }
-    set landed [measure::band_code $levels $vdd]
     set t_first [measure::value $found t_first]
     set t_last [measure::value $found t_last]
-    set model_release [measure::value $found vctrl_release]
+    return [dict create \
+        landed_code [measure::band_code $levels $vdd] \
+        freq_mhz [expr {64.0 / ($t_last - $t_first) / 1e6}] \
+        done_us [expr {([measure::value $found t_done] - $release_s) * 1e6}] \
+        cal_us [expr {([measure::value $found cal_fall] - $release_s) * 1e6}] \
+        power_mw [expr {-[measure::value $found supply_current] * $vdd * 1e3}] \
+        vctrl_after_v [measure::value $found vctrl_after] \
+        vctrl_release_v [measure::value $found vctrl_release]]
+}
+
+# cosimulation library, compiled model and the deck's settings
+proc setup {} {
+    global root header netlist dir vdd cosim
+    set root [pwd]
+    lassign [measure::settings {HEADER NETLIST DIR VDD CORNER}] header netlist dir vdd corner
+    set cosim [file join $root build cosim ninring_search.so]
+    foreach needed [list $cosim [file join $root build model ninring_vco.osdi]] {
+        if {![file exists $needed]} {
+            error "$needed is missing; run make cosim model first"
+        }
+    }
+    return $corner
+}
+
+proc main {} {
+    global root
+    set corner [setup]
+    set card [card::read [file join $root model cards $corner.va]]
+    set run [outcome [model_loop model_loop [card::model_line $card]]]
     set transistor_release [transistor_release]
 
     set figures {}
-    lappend figures "landed_code = $landed"
-    lappend figures [format "freq_mhz = %.3f" [expr {64.0 / ($t_last - $t_first) / 1e6}]]
-    lappend figures [format "done_us = %.4f" [expr {([measure::value $found t_done] - $release_s) * 1e6}]]
-    lappend figures [format "cal_us = %.4f" [expr {([measure::value $found cal_fall] - $release_s) * 1e6}]]
-    lappend figures [format "power_mw = %.4f" [expr {-[measure::value $found supply_current] * $vdd * 1e3}]]
-    lappend figures [format "vctrl_after_v = %.4f" [measure::value $found vctrl_after]]
+    lappend figures "landed_code = [dict get $run landed_code]"
+    foreach {name digits} {freq_mhz 3 done_us 4 cal_us 4 power_mw 4 vctrl_after_v 4} {
+        lappend figures [format "%s = %.*f" $name $digits [dict get $run $name]]
+    }
+    set model_release [dict get $run vctrl_release_v]
     lappend figures [format "model_vctrl_release_v = %.4f" $model_release]
     lappend figures [format "transistor_vctrl_release_v = %.4f" $transistor_release]
     lappend figures [format "vctrl_release_error_mv = %.2f" [expr {1e3 * abs($model_release - $transistor_release)}]]

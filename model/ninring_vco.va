@@ -70,7 +70,8 @@ module ninring_vco(vctrl, en, cal, b0, b1, b2, b3, clk_out, clk_div4, vdd, vss);
         // supply current of the running ring and of the clamp divider
         I(vdd, vss) <+ enabled * supply_current + calibrating * supply / clamp_divider;
 
-        // clamp toward its tap through the divider and the transmission gate
-        I(vctrl, vss) <+ calibrating * (V(vctrl, vss) - clamp_ratio * supply) / clamp_resistance;
+        // Clamp toward its tap through the divider and the transmission gate. The 1 Tohm leak,
+        // like the gate's junctions, gives vctrl a DC path for the operating point with cal low.
+        I(vctrl, vss) <+ (calibrating / clamp_resistance + 1e-12) * (V(vctrl, vss) - clamp_ratio * supply);
     end
 endmodule
