@@ -51,8 +51,11 @@ proc row {cells widths} {
     return [string trimright $line]
 }
 
-proc main {corner folder table} {
+proc main {corner out table} {
     global env vdd dir
+    set out [file normalize $out]
+    set table [file normalize $table]
+    set folder [file join $out spec model_loop $corner]
     set handle [open [file join $folder header.spice]]
     set header_text [read $handle]
     close $handle
@@ -67,6 +70,10 @@ proc main {corner folder table} {
     file mkdir $env(SIGNOFF_DIR)
     setup
     set card [card::read [file join $::root model cards $corner.va]]
+
+    # ngspice reads the .spiceinit that signoff wrote for its own run from the folder it starts in
+    file copy -force [file join $out spice .spiceinit] $env(SIGNOFF_DIR)
+    cd $env(SIGNOFF_DIR)
 
     set rows {}
     set index 0
@@ -149,7 +156,7 @@ if {[file normalize [info script]] eq [file normalize $argv0]} {
         exit [expr {$misses > 0}]
     }
     if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh bench/model_sweep.tcl CORNER RUN_FOLDER TABLE, or report DOCUMENT TABLE..."
+        puts stderr "usage: tclsh bench/model_sweep.tcl CORNER SIGNOFF_OUT TABLE, or report DOCUMENT TABLE..."
         exit 2
     }
     if {[catch {main {*}$argv} failures]} {
