@@ -10,6 +10,7 @@ include Makefile.logic
 include Makefile.model
 include Makefile.blocks
 include Makefile.layout
+include Makefile.plots
 
 calibrate: all
 	signoff sim signoff/ninring.toml calibration --corner tt_27C_1v80

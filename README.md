@@ -92,7 +92,7 @@ mid-scale, which the ring's power includes.
 
 The sign-off tool `signoff` is required. It runs every bench at every corner of the specification and judges each figure against the specification's limits. Only its last line, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that items listed in signoff/pending are still unmet.
 
-Also required: ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, OpenVAF, Magic, netgen and KLayout, GNU make, g++ and tclsh, and the sky130A kit in `$PDK_ROOT`. Magic draws the core and, with netgen and KLayout, is what the sign-off uses for its DRC, LVS and extraction.
+Also required: ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, OpenVAF, Magic, netgen and KLayout, GNU make, g++ and tclsh, and the sky130A kit in `$PDK_ROOT`. The datasheet's plots (`make plots`, outside CI) need Python 3 with venv, into which the target installs matplotlib 3.11.2 for the plot script to import. The tests of that script use python3 alone and run in `make unit`. Magic draws the core and, with netgen and KLayout, is what the sign-off uses for its DRC, LVS and extraction.
 
 Two commands do all the set-up on a fresh machine:
 
