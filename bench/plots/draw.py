@@ -78,7 +78,7 @@ def save(figure, png):
 
 
 def draw_bands(plt, folder, png):
-    figure, axes = plt.subplots(1, 3, figsize=(9.0, 3.6), dpi=90, sharey=True, constrained_layout=True)
+    figure, axes = plt.subplots(1, 3, figsize=(9.0, 3.6), dpi=90, constrained_layout=True)
     colours = plt.get_cmap("viridis")
     control = [mv / 1000 for mv in CONTROL_MV]
     for axis, corner in zip(axes, CORNERS):
@@ -113,8 +113,9 @@ def draw_calibration(plt, folder, png):
     axes[1].set_ylabel("band code")
     axes[1].set_ylim(-0.5, 15.5)
     axes[1].set_yticks(range(0, 16, 3))
-    for offset, (label, trace) in enumerate([("en", enable), ("rst_n", rst_n), ("cal", cal), ("done", done)]):
-        axes[2].plot(microseconds, [2 * offset + level / supply for level in trace], lw=1.0, color=f"C{offset + 2}")
+    traces = [("en", enable, "C2"), ("rst_n", rst_n, "C9"), ("cal", cal, "C4"), ("done", done, "C3")]
+    for offset, (label, trace, colour) in enumerate(traces):
+        axes[2].plot(microseconds, [2 * offset + level / supply for level in trace], lw=1.0, color=colour)
         axes[2].text(-0.02, 2 * offset + 0.5, label, transform=axes[2].get_yaxis_transform(), ha="right", va="center", fontsize=8)
     axes[2].set_yticks([])
     axes[2].set_xlabel("time (us)")
