@@ -7,9 +7,10 @@ a successive-approximation search picks the band whose frequency at one third of
 480 MHz, while a clamp holds the control voltage there. When the search raises done, the clamp lets go and
 the PLL starts from mid-scale.
 
-Every figure in this datasheet is from the schematic with estimated wire loads, from
-``signoff run signoff/ninring.toml`` at commit 6461cfb, unless its line names another run. The ring core
-is drawn and checked on its own, but no row is run on its extracted netlist yet.
+The ring core (ninring_ring) is drawn, and every transistor figure in this datasheet is from its extracted
+netlist, with the converter, prescaler, clamp and buffers as schematic with estimated wire loads. The
+figures come from the signoff run at commit 2c806c7 (``signoff run signoff/ninring.toml`` on a clean
+clone), unless their line names another run.
 
 Delay cell
 ----------
@@ -25,6 +26,11 @@ nfet has not yet turned off, the tuning branch carries DC, about 30 uA a half at
 The first stage takes its inputs through transmission gates that open with en. While en is low, small
 hold devices set those inputs, which nothing else drives, so the ring waits in its differential start
 state without any device fighting a driven output. The other stages have the same gates, always on.
+
+Each ring node carries 15 bank units of 2.6 um (1, 2, 4 and 8 units for b0 to b3). An nfet switch ties a
+bit's bottom plates to vss when the bit is high. A low-threshold pfet with its gate on vdd leaks from the
+node to each bit's bottom plates, so the plates of an open bit ride above the node's low level and the
+switch's junction never clamps them.
 
 Pins
 ----
@@ -45,6 +51,26 @@ fail       out        a trial counted fewer than 8 edges; the ring is taken as d
 vdd, vss   supply     1.62 to 1.98 V
 =========  =========  ==========================================================================
 
+Modes
+-----
+
+===========  ====  =====  ====================================  ============  ==============  ====  ====
+Mode         en    rst_n  Ring and prescaler                    band          cal, clamp      done  fail
+===========  ====  =====  ====================================  ============  ==============  ====  ====
+Power-down   low   any    held in the start state, prescaler    1000          high, on        low   low
+                          supply cut
+Reset        high  low    running                               1000          high, on        low   low
+Search       high  high   running on each trial band            trial         high, on        low   low
+Run          high  high   running, vctrl from the loop filter   chosen        low, off        high  low
+Fail         high  high   too slow to count                     last trial    high, on        low   high
+===========  ====  =====  ====================================  ============  ==============  ====  ====
+
+In power-down the search is held in reset, so cal stays high and the clamp divider keeps drawing its
+current (see Power). Everything else draws leakage only. Raising en starts the ring within a few
+nanoseconds from its differential start state (see Start-up). A reset can be applied at any time, and the
+search runs again from its release. The band then holds until the next reset, and the loop must keep vctrl
+within the band's tuning range.
+
 Operation
 ---------
 
@@ -63,9 +89,6 @@ cut off. band then holds until the next reset.
 If a trial counts fewer than 8 edges, done stays low and fail rises. The search stays in reset while en is
 low, so a late enable only delays the search.
 
-Search sequence
----------------
-
 ================================================================  ================
 Step                                                              Reference cycles
 ================================================================  ================
@@ -76,59 +99,393 @@ Four bits, with the final choice on the last read edge            76
 Total to done                                                     78 (1.95 us)
 ================================================================  ================
 
+.. figure:: calibration.png
+
+   Closed-loop calibration of the extracted core at tt_27C_1v80, with the search in the loop through
+   d_cosim. The trials are bands 8, 4, 6 and 5, band 6 is chosen and done rises 1.93 us after the release
+   of rst_n. vctrl starts from the filter's operating point before cal first rises. Data from
+   ``make plots-data`` (bench/plots/calibration.sp) at commit e9a3a50, drawn by ``make plots-draw`` at
+   commit e048103.
+
 Characteristics
 ---------------
 
-The frequency rows run at each corner at both -40 and 85 °C. The tuning rows use the ideal band and its
-neighbours.
+Every row of the specification and the project's own rows are listed below. A pair of figures is for
+-40 and 85 °C at that corner's process and supply, and a single figure is at the corner's own
+temperature. A figure of a mismatch row is the worst of its 20 samples. The ring core is extracted in
+every transistor figure. The sign-off's own table labels these figures "on the schematic", because the
+converter, the prescaler, the clamp and the buffers around the core stay schematic. The runs are:
 
-=====================================================  ==============  ==========================================
-Parameter                                              Limit           Figure
-=====================================================  ==============  ==========================================
-Frequency after calibration, typical                   432 to 528 MHz  469.3 MHz (band 6)
-Frequency after calibration, every corner              432 to 528 MHz  442.7 (ss, 85 °C) to 496.9 MHz (ff, -40 °C)
-Chosen band minus ideal band                           at most 1       1 at worst (tt and ss, 85 °C)
-Reset release to done                                  at most 2 us    1.931 us
-Supply power after done, typical                       at most 4 mW    2.76 mW
-Duty cycle at clk_out                                  45 to 55%       50.18 to 50.57%
-Tuning rise, 0.6 V to the fast end                     at least 15%    13.2% at ss, 85 °C (missed) to 20.8%
-Tuning fall, 0.6 V to the slow end                     at least 15%    8.4% at ss, -40 °C (missed) to 19.9%
-Overlap of neighbouring bands                          at least 0%     17.5% least
-Enable to differential oscillation                     at most 20 ns   2.05 ns over 20 mismatch samples
-Departure from antiphase after start                   at most 10°     3.04° over 20 mismatch samples (ss)
-Antiphase at 0.2 and 1.0 V control, after 150 ns       at most 10°     3.51° over 20 mismatch samples (ss)
-Supply current with en low, beyond the clamp divider   at most 10 uA   5.04 uA (ff, 85 °C)
-Model against transistors                              at most 3%      1.96% (ff)
-Phase noise at 1 MHz, an estimate from .noise          -95 dBc/Hz      -114.2 dBc/Hz (ff), stretch
-Frequency pushing, band 8                              1 %/%           2.01 %/% (tt), 2.69 %/% (ss), stretch
-=====================================================  ==============  ==========================================
+- A: the signoff run at commit 2c806c7 (``signoff run signoff/ninring.toml`` on a clean clone, 8 jobs).
+- B: ``signoff sim signoff/ninring.toml calibration --corner C -j 1`` at commit e048103, whose benches,
+  netlists and layout are those of commit 2c806c7. In run A, five of the seven calibration runs (tt at
+  27, -40 and 85 °C, ff at -40 and 85 °C) had not finished within the bench's 20 minutes on the loaded
+  machine and gave no figure, so run B stands in for them.
 
-At tt and -40 °C, band 6 runs at 562.7, 470.8 and 398.6 MHz for vctrl of 0.2 V, vdd/3 and 1.0 V.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 16 16 8
+
+   * - Row
+     - Limit
+     - tt_27C_1v80
+     - ss_n40C_1v62
+     - ff_85C_1v98
+     - Run
+   * - function_tt, frequency after calibration
+     - 432 to 528 MHz
+     - 465.2 MHz (band 6)
+     -
+     -
+     - B
+   * - freq_calibrated, frequency after calibration
+     - 432 to 528 MHz
+     - 472.9 / 479.7 MHz
+     - 448.6 / 461.1 MHz
+     - 506.5 / 477.6 MHz
+     - A (ss), B
+   * - search_code, chosen band minus ideal band
+     - at most 1
+     - 1 at 27 °C, 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - A (ss), B
+   * - search_time, reset release to done
+     - at most 2 us
+     - 1.931 us
+     - 1.931 us
+     - 1.931 us
+     - A (ss), B
+   * - power, supply power after done
+     - at most 4 mW
+     - 3.39 mW
+     -
+     -
+     - B
+   * - duty, at clk_out
+     - 45 to 55%
+     - 50.21 / 50.40%
+     - 50.64 / 50.18%
+     - 50.73 / 50.71%
+     - A (ss), B
+   * - tuning_rise, mid-scale to 0.2 V, chosen band and neighbours
+     - at least 15%
+     - 15.9 / 11.5%, missed
+     - 17.8 / 11.0%, missed
+     - 13.3 / 10.7%, missed
+     - A
+   * - tuning_fall, mid-scale to 1.0 V, chosen band and neighbours
+     - at least 15%
+     - 13.6 / 16.9%, missed
+     - 8.1 / 17.8%, missed
+     - 12.5 / 12.4%, missed
+     - A
+   * - band_overlap, least overlap of neighbouring bands
+     - at least 0%
+     - 20.1 / 19.8%
+     - 17.3 / 21.7%
+     - 17.1 / 14.8%
+     - A
+   * - start_time, enable to differential oscillation
+     - at most 20 ns
+     - 1.40 ns
+     - 2.10 ns
+     - 1.06 ns
+     - A
+   * - start_phase, departure from 180°
+     - at most 10°
+     - 0.39°
+     - 0.30°
+     - 0.53°
+     - A
+   * - start_time_mismatch, 20 samples
+     - at most 20 ns
+     - 1.41 ns
+     - 2.12 ns
+     - 1.07 ns
+     - A
+   * - start_phase_mismatch, 20 samples
+     - at most 10°
+     - 1.58°
+     - 2.24°
+     - 1.45°
+     - A
+   * - model_agreement, model against transistors
+     - at most 3%
+     - 1.28%
+     - 1.27%
+     - 1.74%
+     - A
+   * - logic_bench, failures of the search's bench (RTL, Verilator)
+     - 0
+     - 0, and 4 listed misses
+     -
+     -
+     - A
+   * - logic_reset, unknown outputs after reset (RTL, Icarus)
+     - 0
+     - 0
+     -
+     -
+     - A
+   * - flow_setup, routed, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 0.350 ns
+     -
+     -
+     - A
+   * - flow_hold, routed, slow and fast Liberty, 5% derate
+     - at least 0 ns
+     - 0.208 ns
+     -
+     -
+     - A
+   * - flow_violations, routed
+     - 0
+     - 0
+     -
+     -
+     - A
+   * - phase_noise at 1 MHz, an estimate from .noise (stretch)
+     - at most -95 dBc/Hz
+     - -115.7 dBc/Hz
+     - -115.7 dBc/Hz
+     - -114.2 dBc/Hz
+     - A
+   * - pushing, mid-scale control held (stretch)
+     - at most 1 %/%
+     - 1.90 %/%, missed
+     - 2.63 %/%, missed
+     - 1.38 %/%, missed
+     - A
+   * - logic_power, routed search logic over one search (stretch)
+     - at most 0.3 mW
+     - 0.302 mW, missed
+     -
+     -
+     - A
+   * - antiphase_lock, last 50 ns of 200 ns at 0.2 and 1.0 V, 20 samples
+     - at most 10°
+     - 1.68°
+     - 2.23°
+     - 1.48°
+     - A
+   * - antiphase_lock_temperature, as antiphase_lock without mismatch
+     - at most 10°
+     - 0.31 / 0.20°
+     - 0.57 / 0.30°
+     - 0.23 / 0.14°
+     - A
+   * - idle_current, en low, beyond the clamp divider
+     - at most 10 uA
+     - 0.068 uA
+     - 0.0003 uA
+     - 8.45 uA
+     - A
+   * - ip_power_mw (goal), power plus logic_power
+     - at most 4 mW
+     - 3.69 mW
+     -
+     -
+     - A, B
+
+The logic bench's listed misses are four runs in which every trial is cleared and band 1 runs between 430
+and 432 MHz, where the search can land just below the 432 MHz edge. The rows of the search logic and the
+flow have no process corner of their own and are given under the typical corner.
+
+
+Tuning
+------
+
+.. figure:: bands.png
+
+   Frequency of every band against vctrl on the extracted core, at each corner's own temperature. The
+   dashed line is one third of the supply and the grey band is 480 MHz within 10%. Data from
+   ``make plots-data`` (bench/plots/bands.sp, 16 bands at 9 control voltages, frequency of p3 - n3 from
+   8 to 25 ns) at commit e9a3a50, drawn by ``make plots-draw`` at commit e048103.
+
+The control gain is negative, so frequency falls as vctrl rises. At tt the gain is largest between 0.5
+and 0.8 V, where band 6 falls by about 20 MHz for each 100 mV. At ss_n40C_1v62 the pfet has about 0.17 V of
+overdrive at mid-scale and turns off near 0.71 V, so every band flattens above that and the fall side is
+short. The table gives the tuning bench's frequencies at one third of the supply, and the ideal band at
+0.2 V, one third of the supply and 1.0 V (run A).
+
+============  ======  ============  =============  ==========  =====================
+Corner        Temp    Band 0 (MHz)  Band 15 (MHz)  Ideal band  Ideal band at 0.2 V,
+                                                                vdd/3 and 1.0 V (MHz)
+============  ======  ============  =============  ==========  =====================
+tt_27C_1v80   -40 °C  675.9         333.5          6           546.9, 471.7, 407.2
+tt_27C_1v80   85 °C   642.4         325.5          5           536.6, 480.4, 398.4
+ss_n40C_1v62  -40 °C  447.0         199.2          0           526.4, 447.0, 410.6
+ss_n40C_1v62  85 °C   462.2         211.2          0           513.0, 462.2, 379.7
+ff_85C_1v98   -40 °C  927.9         505.7          15          572.9, 505.7, 442.2
+ff_85C_1v98   85 °C   839.3         467.4          14          529.3, 477.8, 418.6
+============  ======  ============  =============  ==========  =====================
+
+Band 0 spreads 2.08 times between ss_n40C_1v62 at -40 °C and ff_85C_1v98 at -40 °C. The slow extreme
+lands on band 0 and the fast one on band 15, so no band is left at either end.
+
+Start-up
+--------
+
+.. figure:: startup.png
+
+   Start-up of the extracted core at tt_27C_1v80, band 8 and vctrl at one third of the supply, after en
+   rises at 2 ns. Data from ``make plots-data`` (bench/plots/startup.sp) at commit e9a3a50, drawn by
+   ``make plots-draw`` at commit e048103.
+
+The two outputs of each stage leave their start state in opposite directions as soon as the first stage's
+input gates open, so the ring starts in its differential mode with no in-phase transient.
 
 Power
 -----
 
-==========================================  =========  ===========================================
-Part                                        Budget     Figure
-==========================================  =========  ===========================================
-Transistor circuit after done (power row)   3.3 mW     2.76 mW at tt
-Search logic over one whole search          0.3 mW     0.302 mW, routed flow's report at typical
-Whole IP                                    4 mW       3.06 mW
-Clamp divider, during reset and search      0.15 mW    0.125 mW at tt, 0.175 mW at worst (make blocks, ba2c305)
-==========================================  =========  ===========================================
+Supply power of the transistor circuit after done, with vctrl at one third of the supply and the ring on
+its chosen band. It includes the ring, the converter, the prescaler, the clamp and the interface buffers,
+but not the bench's loads on clk_out and clk_div4.
+
+============  ===========  ====  ============  ===
+Corner        Temperature  Band  Power         Run
+============  ===========  ====  ============  ===
+tt_27C_1v80   27 °C        6     3.39 mW       B
+tt_27C_1v80   -40 °C       6     3.40 mW       B
+tt_27C_1v80   85 °C        5     3.41 mW       B
+ss_n40C_1v62  -40 °C       0     1.79 mW       A
+ss_n40C_1v62  85 °C        0     1.90 mW       A
+ff_85C_1v98   -40 °C       15    5.83 mW       B
+ff_85C_1v98   85 °C        14    5.64 mW       B
+============  ===========  ====  ============  ===
+
+The specification holds power to 4 mW at the typical corner only. At ff_85C_1v98 the ring runs on band 14
+or 15 with 1.98 V, and the IP takes well over 4 mW.
+
+Other parts of the supply budget:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Part
+     - Budget
+     - Figure
+   * - Search logic over one whole search
+     - 0.3 mW
+     - 0.302 mW, the routed flow's report at typical (A)
+   * - Whole IP after done at tt_27C_1v80
+     - 4 mW
+     - 3.69 mW, the transistor circuit (B) and the search logic (A)
+   * - Clamp divider, during reset and search
+     - 0.15 mW
+     - 0.125 mW at tt, 0.175 mW at worst (``make blocks`` at commit ba2c305)
+   * - Supply current with en low, beyond the clamp divider
+     - 10 uA
+     - 0.068 uA at tt, 0.0003 uA at ss, 8.45 uA at ff (A)
 
 The search logic runs in d_cosim during the closed-loop simulation and draws nothing from the simulated
 supply, so its power comes from the routed flow (clk_div4 at 120 MHz, ref at 40 MHz, switching from a
-simulation of the routed netlist over one search).
+simulation of the routed netlist over one search). In power-down the clamp divider still draws its
+current, because cal stays high while the search is held in reset.
+
+Model
+-----
+
+ninring_vco (model/ninring_vco.va) models the ring with its bank and converter for OpenVAF. It has the
+ports vctrl, b0 to b3, outp, outn, vdd and vss. It integrates phase in cycles on an internal node and
+drives outp and outn in antiphase between vss and vdd as a smoothed square wave. The bits are read at
+half the supply. The chosen band follows
+
+    f = f_off + gain * sp(vdd - vctrl - vt) + gain_low * sp(v_low - vctrl)
+
+where sp(x) = s ln(1 + exp(x/s)) is a softplus of knee width s (slope). The first term is the tuning pfet
+conducting from its feed side, and the second the same pfet conducting from its load side. Another code
+scales the period by (1 + band_step * code) / (1 + band_step * band_ref).
+
+=========  ==========  =====================================================
+Parameter  Default     Meaning
+=========  ==========  =====================================================
+f_off      480e6       frequency with the tuning pfet off, Hz
+gain       300e6       gain of the first term, Hz/V
+vt         0.8         knee of the first term, below vdd, V
+gain_low   0           gain of the second term, Hz/V
+v_low      0.3         knee of the second term, V
+slope      0.05        knee width, V (2kT/q at the corner in a fitted card)
+band_ref   8           band at which the law was fitted
+band_step  0.16        period step per code, as a share of the band-0 period
+f_min      1e6         least frequency, Hz
+sharpness  4           edge sharpness of the output wave
+=========  ==========  =====================================================
+
+``make model`` compiles it to build/model/ninring_vco.osdi. A deck loads it with ``pre_osdi`` in its control
+block and instantiates it through a model card:
+
+::
+
+    nvco vctrl b0 b1 b2 b3 outp outn vdd 0 ring
+    .model ring ninring_vco f_off=... gain=... vt=... gain_low=... v_low=... slope=... band_ref=... band_step=...
+
+The model bench (bench/model.tcl) writes a fitted card for each corner as ninring_vco.model in its run
+folder. It finds the band nearest 480 MHz at one third of the supply, fits the tuning law on that band from
+transistor runs at 0.15, 0.3, 0.45, 0.75, 0.9 and 1.05 V, and takes band_step from the bands it ran. It
+then compares the model with the transistors at 0.2 V, one third of the supply, 0.6 V and 1.0 V. The
+largest error is 1.96% (ff), within the 3% of the specification (``signoff run`` on the schematic at
+commit 6461cfb). The model covers the oscillator alone. en, start-up, the search and the clamp are not
+modelled, so a loop simulation sets the band by its bit inputs.
+
+Layout
+------
+
+.. figure:: layout.png
+
+   The drawn core, p nodes' banks at the top. Drawn by ``make layout-png`` at commit b081942, whose layout
+   script is that of commit 2c806c7.
+
+The core is 93.7 um wide and 146.1 um high (13,691 um²) and is drawn by layout/ninring_ring.tcl from the
+kit's device generators (``make gds``, plotted by ``make layout-png``). The transistors of the three cells
+stand in one strip across the middle, with the enable inverter at its left end. Each cell is two halves
+mirrored about the strip's centre line, which carries the vss rail, and the half above the line drives p
+and the half below drives n. The load capacitors and banks of the p nodes lie above the strip and those of
+the n nodes below it, each directly above or below its own cell.
+
+The layout is matched in these ways:
+
+- The two halves of every cell are mirror images, so p and n of a stage see the same devices and wiring.
+- Every ring node's track is stretched to the length of the longest one.
+- Each bank is an array of 7 by 5 units. The 15 active units form a common-centroid core of 3 by 5 about
+  the bit-0 unit, and the outer ring of 20 dummy units has both plates on vss.
+- Every MIM top contact is the generator's narrowest strip, so the metal4 over metal3 that extraction
+  counts under a top plate stays small and alike on every node.
+
+Extracted capacitance of the core's nets (``signoff extract signoff/ring.toml`` at commit 2c806c7), in fF:
+
+=========================  ========  =====  =====
+Net                        N = 1     N = 2  N = 3
+=========================  ========  =====  =====
+pN (ring node)             34.5      33.4   34.0
+nN (ring node)             34.4      33.4   34.0
+inNp (stage input)         16.6      18.4   18.0
+inNn (stage input)         16.5      18.4   17.9
+loadp of cell N            16.1      16.4   16.3
+loadn of cell N            16.1      16.5   16.3
+feedp and feedn of cell N  5.5, 5.6  5.6    5.6
+=========================  ========  =====  =====
+
+The bank bottom plates carry 8.0, 9.2, 14.0 and 20.9 to 21.1 fF for bits 0 to 3, alike on the six nodes
+within 0.2 fF.
+
+The core has no DRC error (``signoff run signoff/ring.toml --only drc``) and matches its schematic
+(``--only lvs``, 154 devices and 57 nets, area figure 13,691 um²), both at commit e048103, whose layout is
+that of commit 2c806c7. The whole configuration of the drawn core was not run at that commit.
 
 Limitations
 -----------
 
 The open items are listed in signoff/pending with their best figures. The main ones follow.
 
-- The tuning rise misses 15% at 85 °C at every corner (13.2 to 14.1%), and the fall misses it at
-  ss_n40C_1v62 and -40 °C (8.4%), where the tuning pfet has little overdrive at mid-scale.
-- The bank is used from band 0 at ss cold to band 15 at ff, with no band to spare for extraction.
+- The tuning rise misses 15% at 85 °C at every corner (10.7 to 11.5%) and at ff_85C_1v98 at -40 °C
+  (13.3%). The fall misses it at ss_n40C_1v62 at -40 °C (8.1%), at tt_27C_1v80 at -40 °C (13.6%) and at
+  ff_85C_1v98 (12.4 and 12.5%).
+- The bank is used from band 0 at ss cold to band 15 at ff cold, with no band to spare.
 - With every trial cleared and band 1 between 430 and 432 MHz, the search can land just under 432 MHz.
-- On the extracted core the search lands on band 2 at tt, so the cell and the bank must be re-sized on
-  the extracted netlist before its figures replace these.
+- Frequency pushing is 1.38 to 2.63 %/% against the stretch figure of 1 %/%.
+- The search logic takes 0.302 mW against its 0.3 mW budget line, though the whole IP stays under 4 mW
+  at typical.
