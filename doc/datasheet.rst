@@ -39,15 +39,15 @@ Pins
 Pin        Direction  Function
 =========  =========  ==========================================================================
 vctrl      analog     control voltage from the loop filter, held at vdd/3 while cal is high
-en         in         enables the ring; the search is held in reset while en is low
+en         in         enables the ring, and holds the search in reset while low
 ref        in         40 MHz reference
-rst_n      in         asynchronous reset; the search starts on its release
+rst_n      in         asynchronous reset of the search, which starts on its release
 clk_out    out        CMOS clock from the converter on the last stage
 clk_div4   out        clk_out divided by 4 (TSPC)
 band[3:0]  internal   band code from the search to the bank, 0 is the fastest band
 cal        internal   clamp enable, high from reset until done
 done       out        the band is chosen and the clamp is released
-fail       out        a trial counted fewer than 8 edges; the ring is taken as dead
+fail       out        a trial counted fewer than 8 edges and the ring is taken as dead
 vdd, vss   supply     1.62 to 1.98 V
 =========  =========  ==========================================================================
 
@@ -103,9 +103,8 @@ Total to done                                                     78 (1.95 us)
 
    Closed-loop calibration of the extracted core at tt_27C_1v80, with the search in the loop through
    d_cosim. The trials are bands 8, 4, 6 and 5, band 6 is chosen and done rises 1.93 us after the release
-   of rst_n. vctrl starts from the filter's operating point before cal first rises. Data from
-   ``make plots-data`` (bench/plots/calibration.sp) at commit e9a3a50, drawn by ``make plots-draw`` at
-   commit e048103.
+   of rst_n. vctrl starts from the filter's operating point before cal first rises. Made by ``make plots``
+   (bench/plots/calibration.sp) on a clean clone of commit 0686ea7.
 
 Characteristics
 ---------------
@@ -117,7 +116,7 @@ every transistor figure. The sign-off's own table labels these figures "on the s
 converter, the prescaler, the clamp and the buffers around the core stay schematic. The runs are:
 
 - A: the signoff run at commit 2c806c7 (``signoff run signoff/ninring.toml`` on a clean clone, 8 jobs).
-- B: ``signoff sim signoff/ninring.toml calibration --corner C -j 1`` at commit e048103, whose benches,
+- B: ``signoff sim signoff/ninring.toml calibration --corner C -j 1`` at commit e9a3a50, whose benches,
   netlists and layout are those of commit 2c806c7. In run A, five of the seven calibration runs (tt at
   27, -40 and 85 °C, ff at -40 and 85 °C) had not finished within the bench's 20 minutes on the loaded
   machine and gave no figure, so run B stands in for them.
@@ -300,9 +299,9 @@ Tuning
 .. figure:: bands.png
 
    Frequency of every band against vctrl on the extracted core, at each corner's own temperature. The
-   dashed line is one third of the supply and the grey band is 480 MHz within 10%. Data from
-   ``make plots-data`` (bench/plots/bands.sp, 16 bands at 9 control voltages, frequency of p3 - n3 from
-   8 to 25 ns) at commit e9a3a50, drawn by ``make plots-draw`` at commit e048103.
+   dashed line is one third of the supply and the grey band is 480 MHz within 10%. Made by ``make plots``
+   (bench/plots/bands.sp, 16 bands at 9 control voltages, frequency of p3 - n3 from 8 to 25 ns) on a clean
+   clone of commit 0686ea7.
 
 The control gain is negative, so frequency falls as vctrl rises. At tt the gain is largest between 0.5
 and 0.8 V, where band 6 falls by about 20 MHz for each 100 mV. At ss_n40C_1v62 the pfet has about 0.17 V of
@@ -331,8 +330,7 @@ Start-up
 .. figure:: startup.png
 
    Start-up of the extracted core at tt_27C_1v80, band 8 and vctrl at one third of the supply, after en
-   rises at 2 ns. Data from ``make plots-data`` (bench/plots/startup.sp) at commit e9a3a50, drawn by
-   ``make plots-draw`` at commit e048103.
+   rises at 2 ns. Made by ``make plots`` (bench/plots/startup.sp) on a clean clone of commit 0686ea7.
 
 The two outputs of each stage leave their start state in opposite directions as soon as the first stage's
 input gates open, so the ring starts in its differential mode with no in-phase transient.
@@ -389,7 +387,7 @@ current, because cal stays high while the search is held in reset.
 Model
 -----
 
-ninring_vco (model/ninring_vco.va) models the ring with its bank and converter for OpenVAF. It has the
+ninring_vco (model/ninring_vco.va) is a Verilog-A model of the ring and its bank for OpenVAF. It has the
 ports vctrl, b0 to b3, outp, outn, vdd and vss. It integrates phase in cycles on an internal node and
 drives outp and outn in antiphase between vss and vdd as a smoothed square wave. The bits are read at
 half the supply. The chosen band follows
@@ -426,9 +424,9 @@ block and instantiates it through a model card:
 The model bench (bench/model.tcl) writes a fitted card for each corner as ninring_vco.model in its run
 folder. It finds the band nearest 480 MHz at one third of the supply, fits the tuning law on that band from
 transistor runs at 0.15, 0.3, 0.45, 0.75, 0.9 and 1.05 V, and takes band_step from the bands it ran. It
-then compares the model with the transistors at 0.2 V, one third of the supply, 0.6 V and 1.0 V. The
-largest error is 1.96% (ff), within the 3% of the specification (``signoff run`` on the schematic at
-commit 6461cfb). The model covers the oscillator alone. en, start-up, the search and the clamp are not
+then compares the model with the transistors at 0.2 V, one third of the supply, 0.6 V and 1.0 V. On the
+schematic at commit 6461cfb (``signoff run``) the largest error was 1.96% (ff), within the 3% of the
+specification. The model covers the oscillator alone. en, start-up, the search and the clamp are not
 modelled, so a loop simulation sets the band by its bit inputs.
 
 Layout
