@@ -387,47 +387,38 @@ current, because cal stays high while the search is held in reset.
 Model
 -----
 
-ninring_vco (model/ninring_vco.va) is a Verilog-A model of the ring and its bank for OpenVAF. It has the
-ports vctrl, b0 to b3, outp, outn, vdd and vss. It integrates phase in cycles on an internal node and
-drives outp and outn in antiphase between vss and vdd as a smoothed square wave. The bits are read at
-half the supply. The chosen band follows
+ninring_vco (model/ninring_vco.va) is a Verilog-A model of the analog top for OpenVAF, with the same pins
+in the same order (vctrl, en, cal, b0 to b3, clk_out, clk_div4, vdd, vss), so it stands in for the
+transistors with the search in the loop. It integrates the frequency of the selected band on an internal
+phase node, bounds its own time step to a fiftieth of the period with ``$bound_step`` and uses no event
+functions. The period of band code c at control voltage v is
 
-    f = f_off + gain * sp(vdd - vctrl - vt) + gain_low * sp(v_low - vctrl)
+    T = base + step (c - b0) + lsb_step b0 + bend c² + (tune + tune_step c) s(v)
 
-where sp(x) = s ln(1 + exp(x/s)) is a softplus of knee width s (slope). The first term is the tuning pfet
-conducting from its feed side, and the second the same pfet conducting from its load side. Another code
-scales the period by (1 + band_step * code) / (1 + band_step * band_ref).
+    s(v) = h / (h + sp(vdd - v - vt)),   sp(x) = k ln(1 + exp(x / k))
 
-=========  ==========  =====================================================
-Parameter  Default     Meaning
-=========  ==========  =====================================================
-f_off      480e6       frequency with the tuning pfet off, Hz
-gain       300e6       gain of the first term, Hz/V
-vt         0.8         knee of the first term, below vdd, V
-gain_low   0           gain of the second term, Hz/V
-v_low      0.3         knee of the second term, V
-slope      0.05        knee width, V (2kT/q at the corner in a fitted card)
-band_ref   8           band at which the law was fitted
-band_step  0.16        period step per code, as a share of the band-0 period
-f_min      1e6         least frequency, Hz
-sharpness  4           edge sharpness of the output wave
-=========  ==========  =====================================================
+so the tuning pfet's cut-off at vctrl = vdd - vt is explicit and the ratio between bands moves with vctrl.
+While cal is high the model pulls vctrl toward vdd/3 through the clamp's resistance, its supply current
+follows en and cal, and it starts after the enable delay that the startup bench measures.
 
-``make model`` compiles it to build/model/ninring_vco.osdi. A deck loads it with ``pre_osdi`` in its control
-block and instantiates it through a model card:
+``make model`` compiles it to build/model/ninring_vco.osdi, with the typical card as its defaults. The
+model bench fits each corner from transistor runs of all 16 bands at 0.2, 0.6 and 1.0 V on the extracted
+core, and ``make model-cards`` keeps the cards in model/cards/. The note on the Verilog-A model gives the
+parameters, the cards and how a deck loads them.
 
-::
+============  ====================  ============  ============
+Corner        Model against         Fit residual  Clamp
+              transistors
+============  ====================  ============  ============
+tt_27C_1v80   0.63%                 1.67%         6.17 kohm
+ss_n40C_1v62  0.42%                 1.14%         6.87 kohm
+ff_85C_1v98   0.41%                 0.75%         5.57 kohm
+============  ====================  ============  ============
 
-    nvco vctrl b0 b1 b2 b3 outp outn vdd 0 ring
-    .model ring ninring_vco f_off=... gain=... vt=... gain_low=... v_low=... slope=... band_ref=... band_step=...
-
-The model bench (bench/model.tcl) writes a fitted card for each corner as ninring_vco.model in its run
-folder. It finds the band nearest 480 MHz at one third of the supply, fits the tuning law on that band from
-transistor runs at 0.15, 0.3, 0.45, 0.75, 0.9 and 1.05 V, and takes band_step from the bands it ran. It
-then compares the model with the transistors at 0.2 V, one third of the supply, 0.6 V and 1.0 V. On the
-schematic at commit 6461cfb (``signoff run``) the largest error was 1.96% (ff), within the 3% of the
-specification. The model covers the oscillator alone. en, start-up, the search and the clamp are not
-modelled, so a loop simulation sets the band by its bit inputs.
+The figures come from ``make model-cards`` at commit 7548ceb. With the search in the loop at tt the model
+lands on band 5 and the transistors on band 6, and vctrl at reset release agrees within 1 mV (model_loop
+bench at commit 76acc2f). ``make model-sweep`` runs the search around the model at every corner card,
+band, reference phase and supply step, and records each landing in doc/model_loop_sweep.rst.
 
 Layout
 ------

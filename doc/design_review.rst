@@ -248,14 +248,20 @@ tt_27C_1v80 on a machine shared with other runs, so the calibration figures at s
      - The model has no time-step bound and its band law misses four bands away.
      - serious
      - A band law over all 16 bands and $bound_step, with per-corner cards.
-     - Not built yet.
-     - Open. The model is reworked once the core is extracted.
+     - model_agreement at every corner, the fit residual printed beside it, and the model bench's run
+       with a 1 ns maximum step (step_error_pct, held under 0.5% by a unit test).
+     - Met. 0.63%, 0.42% and 0.41% at tt, ss_n40C_1v62 and ff_85C_1v98, with fit residuals of 1.67,
+       1.14 and 0.75%, and the 1 ns step moves the frequency by under 0.0001% (``make model-cards``
+       at commit 7548ceb, on the extracted core). The cards are kept in model/cards/.
    * - R10
      - The model lacks the IP's pins and its supply current.
      - minor
      - The pins of ninring_vco, with the power row's supply current and the enable delay.
-     - Not built yet.
-     - Open, with R9.
+     - The model_loop bench, which runs the search around the model and the transistors to reset
+       release.
+     - Partly met. At tt the model draws 3.39 mW against the transistors' 3.39 mW and vctrl at reset
+       release agrees within 1 mV, but the model lands on band 5 and the transistors on band 6, both
+       within one band of the ideal (listed in signoff/pending as model_loop_band).
    * - R11
      - The antiphase bench ran band 8 only, never the bands landed at the corners.
      - serious
@@ -298,8 +304,9 @@ tt_27C_1v80 on a machine shared with other runs, so the calibration figures at s
      - The model has no cal pin.
      - minor
      - The model's pins are ninring_vco's, cal among them.
-     - Not built yet.
-     - Open, with R9.
+     - As R10. The clamp's resistance is measured per corner by the model bench (6.17 kohm at tt).
+     - Met. While cal is high the model pulls vctrl toward vdd/3 through that resistance, and the
+       search around the model starts from the same vctrl as the transistors.
    * - R17
      - At band 15, ff 85 °C and 0.2 V the first ring left antiphase by 12°.
      - serious

@@ -119,18 +119,19 @@ neighbours with 20 mismatch samples at each corner, take the largest share.
 
 | Bench | Runs in the sign-off | CPU per run | Measured by |
 |---|---|---|---|
-| calibration, closed loop and forced bands | 7 | about 7 min | `signoff sim` at tt, commit 986b25d |
+| calibration, closed loop and forced bands | 7 | about 8 min | `signoff sim` at ss_n40C_1v62, extracted core, commit 1e0ce5a |
 | tuning, 48 short runs | 6 | 2 min | `signoff sim` at tt, ss and ff |
 | startup | 3, and 20 mismatch samples at each corner | 6 s | `signoff sim` at tt, ss and ff |
 | antiphase, ideal band found by forced codes, then its band and neighbours at 0.2 and 1.0 V | 20 mismatch samples at each corner, and both temperature ends | 43 to 65 s | `signoff sim` at tt, ss and ff, commit 2c11ce8 |
 | idle, 1 s with en low | 3 | 4 to 35 s | `signoff sim` at tt, ss and ff, commit 2c11ce8 |
 | noise | 3 | 0.5 to 2 min | `signoff sim` at tt, ss and ff |
 | pushing | 3 | 0.3 min | `signoff sim` at tt |
-| model | 3 | 0.7 min | `signoff sim` at tt, ss and ff |
+| model, all 16 bands at 0.2, 0.6 and 1.0 V and the chosen band at six more | 3 | about 4.5 min | `make model-cards`, commit 7548ceb |
+| model_loop, the search around the model and the transistors to reset release | 3 | about 1.2 min | `signoff sim` at tt, commit 7548ceb |
 | logic | 1 | 0.3 min | `signoff sim` |
 | flow | 1 | 2.5 min | `signoff sim` |
 
-The typical closed-loop calibration run is under its 12 min budget on the schematic. On the extracted core (a scratch copy of commit 986b25d with the wire loads dropped) its closed loop took 10.5 min and its forced codes 1.2 min of wall time, one thread each on a fully loaded machine. Over the seven calibration runs of CI that would add about 35 CPU-min.
+On the extracted core the three calibration runs of ss_n40C_1v62 took 24 CPU-min in all (commit 1e0ce5a). The typical run took about 21 min of wall time on a machine that was running other benches beside CI, which is why its bench allows 45 min.
 
 ## Layout of the repository
 
@@ -141,6 +142,7 @@ The typical closed-loop calibration run is under its 12 min budget on the schema
 | bench/ | ngspice decks and the Tcl command benches |
 | flow/ | the OpenROAD flow configuration and constraints of the search |
 | layout/ | the Magic script that draws the ring core, and the script that plots it |
+| model/ | the Verilog-A model, its fitter and the fitted card of each corner |
 | signoff/ | the sign-off configuration, the copy of the specification's limits, and the pending list |
 | tests/ | tests of the project's own measurement code |
 | doc/ | design review table, design notes and plots |
