@@ -3,7 +3,7 @@ Block benches at the crossings
 
 The clamp, the converter and the prescaler each have a short bench in bench/blocks/. Each bench is run
 once, outside CI, at the crossings of the specification's supply and temperature ranges with the kit's
-device and passive corners. ``make blocks`` (Makefile.blocks) writes the corner header of each crossing
+device and passive corners. ``make blocks`` writes the corner header of each crossing
 from the kit's parameter, corner and rescap files, replaces the deck's model line, temperature and supply,
 and leaves one log per bench in build/blocks/CROSSING/. The target fails when a figure is missing or left
 at -1.
