@@ -158,10 +158,8 @@ Findings of the review of the first whole circuit
 -------------------------------------------------
 
 Unless a row says otherwise, the figures come from ``signoff run signoff/ninring.toml`` at commit
-2c806c7, the whole CI run on a clean clone, in which every bench simulates the extracted netlist of the
-drawn core (the converter, prescaler and clamp on their schematics). Its calibration bench timed out at
-tt_27C_1v80 on a machine shared with other runs, so the calibration figures at ss and ff come from
-``signoff sim`` of the same bench at commit 452818b, which has the same core.
+15c5d0e, the whole CI run on a clean clone, in which every bench simulates the extracted netlist of the
+drawn core (the converter, prescaler and clamp on their schematics).
 
 .. list-table::
    :header-rows: 1

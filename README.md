@@ -21,48 +21,48 @@ rst_n ──► │ ninring_search (SAR, 78 cycles) │◄───────�
 ## Results
 
 The table gives the worst figure of each row of the specification over the corners and temperature
-ends that the row runs at. Every figure is from the schematic with estimated wire loads, from
-`signoff run signoff/ninring.toml` at commit 6461cfb (the reworked low-threshold delay cell). The
-core is drawn and checked on its own (signoff/ring.toml), but the rows are not yet run on its
-extracted netlist.
+ends that the row runs at, from `signoff run signoff/ninring.toml` at commit 15c5d0e (the CI run on a
+clean clone). Every bench simulates the extracted netlist of the drawn ring core, with the converter,
+prescaler and clamp on their schematics. The sign-off tool calls such figures "on the schematic",
+because not every block in the deck is drawn.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt, frequency after calibration | 432 to 528 MHz | 469.3 MHz (band 6) | tt_27C_1v80 |
-| freq_calibrated | 432 to 528 MHz | 442.7 MHz (band 1); 496.9 MHz at ff_85C_1v98, -40 °C (band 15) | ss_n40C_1v62, 85 °C |
-| search_code | at most 1 | 1 | tt_27C_1v80 and ss_n40C_1v62, 85 °C |
+| function_tt, frequency after calibration | 432 to 528 MHz | 465.2 MHz (band 6) | tt_27C_1v80 |
+| freq_calibrated | 432 to 528 MHz | 448.6 MHz (band 0); 506.5 MHz at ff_85C_1v98, -40 °C (band 15) | ss_n40C_1v62, -40 °C |
+| search_code | at most 1 | 0 | every corner |
 | search_time | at most 2 us | 1.931 us | every corner |
-| power, transistor circuit | at most 4 mW | 2.76 mW | tt_27C_1v80 |
-| duty | 45 to 55% | 50.57% | ss_n40C_1v62, -40 °C |
-| tuning_rise | at least 15% | 13.2%, missed | ss_n40C_1v62, 85 °C |
-| tuning_fall | at least 15% | 8.4%, missed | ss_n40C_1v62, -40 °C |
-| band_overlap | at least 0% | 17.5% | ff_85C_1v98, 85 °C |
-| start_time | at most 20 ns | 2.03 ns | ss_n40C_1v62 |
-| start_phase | at most 10° | 0.82° | ff_85C_1v98 |
-| start_time_mismatch, 20 samples | at most 20 ns | 2.05 ns | ss_n40C_1v62 |
-| start_phase_mismatch, 20 samples | at most 10° | 3.04° | ss_n40C_1v62 |
-| model_agreement | at most 3% | 1.96% | ff_85C_1v98 |
+| power, transistor circuit | at most 4 mW | 3.39 mW | tt_27C_1v80 |
+| duty | 45 to 55% | 50.73% | ff_85C_1v98, -40 °C |
+| tuning_rise | at least 15% | 10.7%, missed | ff_85C_1v98, 85 °C |
+| tuning_fall | at least 15% | 8.1%, missed | ss_n40C_1v62, -40 °C |
+| band_overlap | at least 0% | 14.8% | ff_85C_1v98, 85 °C |
+| start_time | at most 20 ns | 2.10 ns | ss_n40C_1v62 |
+| start_phase | at most 10° | 0.53° | ff_85C_1v98 |
+| start_time_mismatch, 20 samples | at most 20 ns | 2.12 ns | ss_n40C_1v62 |
+| start_phase_mismatch, 20 samples | at most 10° | 2.24° | ss_n40C_1v62 |
+| model_agreement | at most 3% | 0.63% | tt_27C_1v80 |
 | logic_bench | 0 failures | 0, and 4 listed misses | RTL, Verilator |
 | logic_reset | 0 unknown outputs | 0 | RTL, Icarus |
-| flow_setup | at least 0 ns | 0.350 ns | routed, ss and ff Liberty, 5% derate |
-| flow_hold | at least 0 ns | 0.208 ns | routed, ss and ff Liberty, 5% derate |
+| flow_setup | at least 0 ns | 0.106 ns | routed, ss and ff Liberty, 5% derate |
+| flow_hold | at least 0 ns | 0.206 ns | routed, ss and ff Liberty, 5% derate |
 | flow_violations | 0 | 0 | routed |
 | phase_noise (stretch, an estimate from .noise) | at most -95 dBc/Hz | -114.2 dBc/Hz | ff_85C_1v98 |
-| pushing (stretch) | at most 1 %/% | 2.69 %/%, band 8 | ss_n40C_1v62 |
+| pushing (stretch) | at most 1 %/% | 2.63 %/% | ss_n40C_1v62 |
 
 The project adds rows and a goal of its own. antiphase_lock holds the halves within 10° of antiphase
 over the last 50 ns of 200 ns runs at 0.2 and 1.0 V control, on the ideal band and its neighbours, with
-20 mismatch samples (worst 3.51° at ss_n40C_1v62), and antiphase_lock_temperature does the same without
-mismatch at both ends of the temperature range (worst 0.53°). idle_current holds the supply current with
-en low, beyond the clamp divider, to 10 uA (worst 5.04 uA at ff_85C_1v98). logic_power prints the routed
-search logic's power over one whole search (0.302 mW, against a 0.3 mW budget line), and the goal
-ip_power_mw holds the power row plus that figure to 4 mW (3.06 mW). The logic bench's listed misses are
+20 mismatch samples (worst 2.23° at ss_n40C_1v62), and antiphase_lock_temperature does the same without
+mismatch at both ends of the temperature range (worst 0.57°). idle_current holds the supply current with
+en low, beyond the clamp divider, to 10 uA (worst 8.45 uA at ff_85C_1v98). logic_power prints the routed
+search logic's power over one whole search (0.232 mW, against a 0.3 mW budget line), and the goal
+ip_power_mw holds the power row plus that figure to 4 mW (3.62 mW). The logic bench's listed misses are
 four runs in which every trial is cleared and band 1 runs between 430 and 432 MHz, where the search can
 land just below the 432 MHz edge. Open items, with their best figures, are listed in signoff/pending.
 
-The drawn core (layout/ninring_ring.tcl, 92.5 by 140.2 um) is clean in Magic and KLayout DRC and is
-extracted by `signoff run signoff/ring.toml` at commit 6461cfb. Its LVS match needs the schematic's
-estimated wire loads removed, which waits for the cell and bank to be re-sized on the extracted netlist.
+The drawn core (layout/ninring_ring.tcl, 93.7 by 146.1 um) is clean in Magic and KLayout DRC, matches
+its schematic in LVS and is extracted for capacitance. Its own configuration, signoff/ring.toml, passes
+`signoff run --release` at commit d415ebb, with its start-up row and its planted layout fault.
 
 ![Drawn core](doc/layout.png)
 
@@ -82,10 +82,10 @@ estimated wire loads removed, which waits for the cell and bank to be re-sized o
 ## Control gain
 
 The control gain is negative: frequency falls as vctrl rises. Band 6 at tt_27C_1v80 and -40 °C runs at
-562.7, 470.8 and 398.6 MHz at vctrl of 0.2 V, vdd/3 and 1.0 V (the tuning bench, `signoff run` at commit
-6461cfb). Each half's tuning pfet passes charge from a feed node, which a small inverter drives from the
+546.9, 471.7 and 407.2 MHz at vctrl of 0.2 V, vdd/3 and 1.0 V on the extracted core (the tuning bench,
+`signoff run` at commit 15c5d0e). Each half's tuning pfet passes charge from a feed node, which a small inverter drives from the
 half's own input, through the series load capacitor into the output, and a lower vctrl lets more through.
-The tuning branch carries DC while the coupling nfet is still on, about 30 uA a half at tt and
+The tuning branch carries DC while the coupling nfet is still on, about 34 uA a half at tt and
 mid-scale, which the ring's power includes.
 
 ## Tools and set-up
