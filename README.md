@@ -113,9 +113,10 @@ spice/ring.spice. The block decks in bench/blocks/ run from their own folder.
 ## Simulation time
 
 CPU time of each bench on this machine, one thread per ngspice run. The whole of CI (`bash .ci/run` on a
-clean clone at commit 7b195a3, 8 jobs, both configurations, four planted faults and the unit tests) took
-169 CPU-min and 29.7 min of wall time. The antiphase rows, which now run the ideal band and its
-neighbours with 20 mismatch samples at each corner, take the largest share.
+clean clone at commit 15c5d0e, 8 jobs, both configurations, five planted faults and the unit tests) took
+274 CPU-min and 43.6 min of wall time, against the 30 minutes that CI aims at. Of that, the rows of the
+whole circuit took 32.6 min and its planted faults 10.2 min. The seven calibration runs on the extracted
+core set the pace, because each closed loop takes about 20 min of wall time while every core is busy.
 
 | Bench | Runs in the sign-off | CPU per run | Measured by |
 |---|---|---|---|
