@@ -1,4 +1,6 @@
 # usage: tclsh bench/plots/plots.tcl ?-jobs N? ?RUN ...?
+source [file join [file dirname [info script]] .. lib corner_header.tcl]
+
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set decks [file join $root bench plots]
 set out [file join $root build plots]
@@ -18,21 +20,6 @@ set runs {
     bands_ss_n40C_1v62 {bands.sp ss_n40C_1v62}
     bands_ff_85C_1v98 {bands.sp ff_85C_1v98}
     startup_tt_27C_1v80 {startup.sp tt_27C_1v80}
-}
-
-proc header {devices passives} {
-    global kit
-    set set [expr {$passives eq "typical" ? "nom" : $passives}]
-    set text ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0\n"
-    append text ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
-    foreach file [list continuous/parameters_fet_$devices.spice continuous/parameters_res_$set.spice \
-            continuous/parameters_cap_$set.spice continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-            continuous/models_capacitors.spice corners/$devices.spice corners/$devices/specialized_cells.spice \
-            rescap/res_${passives}__cap_$passives.spice rescap/res_${passives}__cap_${passives}__lin.spice] {
-        append text ".include [file join $kit $file]\n"
-    }
-    return $text
 }
 
 # the deck with its corner in place and the cosimulation library by its full path
@@ -148,7 +135,7 @@ foreach name $chosen {
     puts $handle "set ngbehavior=hsa"
     close $handle
     set handle [open [file join $folder header.spice] w]
-    puts -nonewline $handle [header $devices $passives]
+    puts -nonewline $handle [corner_header $kit $devices $passives]
     close $handle
     set handle [open [file join $folder run.sp] w]
     puts $handle [deck $deck $temperature $supply]

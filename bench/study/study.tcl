@@ -1,5 +1,6 @@
 # usage: tclsh bench/study/study.tcl ?-quick? ?-set NAME=VALUE ...? ?ARRANGEMENT ...?
 source [file join [file dirname [info script]] .. lib measure.tcl]
+source [file join [file dirname [info script]] .. lib corner_header.tcl]
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set study [file join $root bench study]
@@ -26,21 +27,6 @@ set arrangements {
 
 # 0.08 of the 273 fF that a ring node carries at mid code (band law at tt: 13.5 fF units, x = 0.079)
 set allowance 21.8e-15
-
-proc header {devices passives} {
-    global kit
-    set set [expr {$passives eq "typical" ? "nom" : $passives}]
-    set text ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0\n"
-    append text ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
-    foreach file [list continuous/parameters_fet_$devices.spice continuous/parameters_res_$set.spice \
-            continuous/parameters_cap_$set.spice continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
-            continuous/models_capacitors.spice corners/$devices.spice corners/$devices/specialized_cells.spice \
-            rescap/res_${passives}__cap_$passives.spice rescap/res_${passives}__cap_${passives}__lin.spice] {
-        append text ".include [file join $kit $file]\n"
-    }
-    return $text
-}
 
 # the deck with its corner, cell and options in place
 proc deck {name cell overrides temperature supply options} {
@@ -142,7 +128,7 @@ foreach name $chosen {
         puts $handle "set ngbehavior=hsa"
         close $handle
         set handle [open [file join $folder header.spice] w]
-        puts -nonewline $handle [header $devices $passives]
+        puts -nonewline $handle [corner_header $kit $devices $passives]
         close $handle
         set handle [open [file join $folder study.sp] w]
         puts $handle [deck ring_study.sp $cell $overrides $temperature $supply \
