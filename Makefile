@@ -206,7 +206,7 @@ $(LAYOUT_DIR)/ninring_ring.gds: layout/ninring_ring.tcl
 
 # doc/layout.png is committed; redraw it after a change to the layout
 layout-png: $(LAYOUT_DIR)/ninring_ring.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/layout.png 1200
+	$(PYTHON_EXE) layout/plot.py $< doc/layout.png 700
 
 # datasheet plots
 PLOTS_DIR := build/plots
