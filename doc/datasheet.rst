@@ -425,8 +425,7 @@ Layout
 
 .. figure:: layout.png
 
-   The drawn core, p nodes' banks at the top. Drawn by ``make layout-png`` at commit b081942, whose layout
-   script is that of commit 2c806c7.
+   The drawn core, p nodes' banks at the top. Drawn by ``make layout-png`` at commit c3adb2d.
 
 The core is 93.7 um wide and 146.1 um high (13,691 um²) and is drawn by layout/ninring_ring.tcl from the
 kit's device generators (``make gds``, plotted by ``make layout-png``). The transistors of the three cells
