@@ -9,8 +9,8 @@ the PLL starts from mid-scale.
 
 The ring core (ninring_ring) is drawn, and every transistor figure in this datasheet is from its extracted
 netlist, with the converter, prescaler, clamp and buffers as schematic with estimated wire loads. The
-figures come from the signoff run at commit 2c806c7 (``signoff run signoff/ninring.toml`` on a clean
-clone), unless their line names another run.
+figures come from the signoff run at commit 15c5d0e (``signoff run signoff/ninring.toml`` in the CI run on
+a clean clone), unless their line names another run.
 
 Delay cell
 ----------
@@ -21,7 +21,7 @@ cross-coupled nfet gated by the opposite output empties that node to vss. A smal
 node from the half's own input, and a minimum-length tuning pfet with its gate on vctrl charges the lower
 node from that feed. Its charge reaches the output through the capacitor as a feed-forward pull-up, so a
 lower vctrl speeds the stage and the control gain is negative. While the feed is high and the coupling
-nfet has not yet turned off, the tuning branch carries DC, about 30 uA a half at tt and mid-scale.
+nfet has not yet turned off, the tuning branch carries DC, about 34 uA a half at tt and mid-scale.
 
 The first stage takes its inputs through transmission gates that open with en. While en is low, small
 hold devices set those inputs, which nothing else drives, so the ring waits in its differential start
@@ -115,11 +115,9 @@ temperature. A figure of a mismatch row is the worst of its 20 samples. The ring
 every transistor figure. The sign-off's own table labels these figures "on the schematic", because the
 converter, the prescaler, the clamp and the buffers around the core stay schematic. The runs are:
 
-- A: the signoff run at commit 2c806c7 (``signoff run signoff/ninring.toml`` on a clean clone, 8 jobs).
-- B: ``signoff sim signoff/ninring.toml calibration --corner C -j 1`` at commit e9a3a50, whose benches,
-  netlists and layout are those of commit 2c806c7. In run A, five of the seven calibration runs (tt at
-  27, -40 and 85 °C, ff at -40 and 85 °C) had not finished within the bench's 20 minutes on the loaded
-  machine and gave no figure, so run B stands in for them.
+- A: the signoff run at commit 15c5d0e (``signoff run signoff/ninring.toml`` in the CI run on a clean
+  clone, 8 jobs). The search_code figure at tt and 27 °C comes from the same run's typical calibration,
+  which the row itself does not judge.
 
 .. list-table::
    :header-rows: 1
@@ -136,37 +134,37 @@ converter, the prescaler, the clamp and the buffers around the core stay schemat
      - 465.2 MHz (band 6)
      -
      -
-     - B
+     - A
    * - freq_calibrated, frequency after calibration
      - 432 to 528 MHz
      - 472.9 / 479.7 MHz
      - 448.6 / 461.1 MHz
      - 506.5 / 477.6 MHz
-     - A (ss), B
+     - A
    * - search_code, chosen band minus ideal band
      - at most 1
      - 1 at 27 °C, 0 / 0
      - 0 / 0
      - 0 / 0
-     - A (ss), B
+     - A
    * - search_time, reset release to done
      - at most 2 us
      - 1.931 us
      - 1.931 us
      - 1.931 us
-     - A (ss), B
+     - A
    * - power, supply power after done
      - at most 4 mW
      - 3.39 mW
      -
      -
-     - B
+     - A
    * - duty, at clk_out
      - 45 to 55%
      - 50.21 / 50.40%
      - 50.64 / 50.18%
      - 50.73 / 50.71%
-     - A (ss), B
+     - A
    * - tuning_rise, mid-scale to 0.2 V, chosen band and neighbours
      - at least 15%
      - 15.9 / 11.5%, missed
@@ -229,13 +227,13 @@ converter, the prescaler, the clamp and the buffers around the core stay schemat
      - A
    * - flow_setup, routed, slow and fast Liberty, 5% derate
      - at least 0 ns
-     - 0.350 ns
+     - 0.106 ns
      -
      -
      - A
    * - flow_hold, routed, slow and fast Liberty, 5% derate
      - at least 0 ns
-     - 0.208 ns
+     - 0.206 ns
      -
      -
      - A
@@ -259,7 +257,7 @@ converter, the prescaler, the clamp and the buffers around the core stay schemat
      - A
    * - logic_power, routed search logic over one search (stretch)
      - at most 0.3 mW
-     - 0.302 mW, missed
+     - 0.232 mW
      -
      -
      - A
@@ -283,10 +281,10 @@ converter, the prescaler, the clamp and the buffers around the core stay schemat
      - A
    * - ip_power_mw (goal), power plus logic_power
      - at most 4 mW
-     - 3.69 mW
+     - 3.62 mW
      -
      -
-     - A, B
+     - A
 
 The logic bench's listed misses are four runs in which every trial is cleared and band 1 runs between 430
 and 432 MHz, where the search can land just below the 432 MHz edge. The rows of the search logic and the
@@ -368,10 +366,10 @@ Other parts of the supply budget:
      - Figure
    * - Search logic over one whole search
      - 0.3 mW
-     - 0.302 mW, the routed flow's report at typical (A)
+     - 0.232 mW, the routed flow's report at typical (A)
    * - Whole IP after done at tt_27C_1v80
      - 4 mW
-     - 3.69 mW, the transistor circuit (B) and the search logic (A)
+     - 3.62 mW, the transistor circuit and the search logic (A)
    * - Clamp divider, during reset and search
      - 0.15 mW
      - 0.125 mW at tt, 0.175 mW at worst (``make blocks`` at commit ba2c305)
@@ -462,7 +460,8 @@ within 0.2 fF.
 
 The core has no DRC error (``signoff run signoff/ring.toml --only drc``) and matches its schematic
 (``--only lvs``, 154 devices and 57 nets, area figure 13,691 um²), both at commit e048103, whose layout is
-that of commit 2c806c7. The whole configuration of the drawn core was not run at that commit.
+that of commit 2c806c7. The drawn core's whole configuration passes ``signoff run --release`` at commit
+d415ebb, whose layout is the same.
 
 Limitations
 -----------
@@ -475,5 +474,3 @@ The open items are listed in signoff/pending with their best figures. The main o
 - The bank is used from band 0 at ss cold to band 15 at ff cold, with no band to spare.
 - With every trial cleared and band 1 between 430 and 432 MHz, the search can land just under 432 MHz.
 - Frequency pushing is 1.38 to 2.63 %/% against the stretch figure of 1 %/%.
-- The search logic takes 0.302 mW against its 0.3 mW budget line, though the whole IP stays under 4 mW
-  at typical.
