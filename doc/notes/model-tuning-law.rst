@@ -1,7 +1,10 @@
 Tuning law of the model
 =======================
 
-The model gives the chosen band's frequency as
+This note records the tuning law of the first model, which was fitted on one band. The model on the
+extracted core replaced it with a period law over all sixteen bands (the note on the Verilog-A model).
+
+The first model gave the chosen band's frequency as
 
     f = f_off + gain * sp(vdd - vctrl - vt) + gain_low * sp(v_low - vctrl)
 
