@@ -111,7 +111,11 @@ Checks
 ------
 
 The drawn core's configuration (signoff/ring.toml) was run whole with ``signoff
-run`` at commit 1e0ce5a:
+run`` at commit 1e0ce5a, the second draw of the re-sizing on the extracted core. The
+table and the capacitances below are from that draw. The kept draw of commit 452818b
+has wider inverters and tuning devices and the same floorplan, and its configuration
+passes ``signoff run --release`` at commit d415ebb; its per-net capacitances were not
+tabulated again.
 
 ==============================  ==============================================
 Check                           Result
