@@ -249,6 +249,7 @@ signoff: all
 unit:
 	tclsh tests/test_ring_measures.tcl
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_runs.tcl
 
 test: signoff unit
 

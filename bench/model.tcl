@@ -337,10 +337,4 @@ proc main {} {
     return $figures
 }
 
-if {[file normalize [info script]] eq [file normalize $argv0]} {
-    if {[catch {main} figures]} {
-        puts stderr "model: $figures"
-        exit 1
-    }
-    puts [join $figures "\n"]
-}
+measure::script model main

@@ -79,7 +79,7 @@ while code < 16
   while point < 3
     let control = controls[point]
     alter vcontrol dc = $&control
-    tran 10p 25n
+    tran 20p 25n
     let d = v(p3) - v(n3)
     .include "$ROOT/bench/lib/frequency.ngspice"
     let failures = failures + frequency_failed

@@ -242,12 +242,12 @@ if {[catch {simulate pins [string map [list @OSDI@ $osdi] $text]} found]} {
 
 # closed loop through the model: one run's outcome from its log
 source [file join $root bench model_sweep.tcl]
-set release_s 0.5e-6
 set log {
 t_done = 2.45e-06
 t_first = 2.56e-06
 t_last = 2.693333333e-06
 supply_current = -1.9e-03
+high_share = 0.48
 cal_fall = 2.452e-06
 level_b0 = 1.79
 level_b1 = 0.01
@@ -262,9 +262,13 @@ check "landed code, bits 0 and 2" {dict get $run landed_code} 5
 near "done after release" {dict get $run done_us} 1.95 1e-9
 near "frequency over 64 periods" {dict get $run freq_mhz} 480.0 1e-6
 near "power" {dict get $run power_mw} 3.42 1e-9
+near "duty" {dict get $run duty_pct} 48.0 1e-9
+near "calibration ends" {dict get $run cal_us} 1.952 1e-9
 fails "search raised fail" {outcome [measure::values [string map {"level_fail = 0.0" "level_fail = 1.8"} $log]]}
 fails "bit between levels" {outcome [measure::values [string map {"level_b1 = 0.01" "level_b1 = 0.9"} $log]]}
 fails "done never rose" {outcome [measure::values [string map {"t_done = 2.45e-06" ""} $log]]}
+fails "edges swapped" {outcome [measure::values [string map {"t_first = 2.56e-06" "t_first = 2.8e-06"} $log]]}
+fails "garbled duty" {outcome [measure::values [string map {"high_share = 0.48" "high_share = x"} $log]]}
 
 # sweep cards: each band in turn put at the target at the clamp's voltage
 foreach band {0 7 15} {

@@ -162,3 +162,15 @@ proc measure::settings {names} {
     }
     return $found
 }
+
+# when the bench is the script run, not sourced: its figures, or its error and exit status 1
+proc measure::script {name command} {
+    if {![info exists ::argv0] || [file normalize [info script]] ne [file normalize $::argv0]} {
+        return
+    }
+    if {[catch {uplevel #0 $command} figures]} {
+        puts stderr "$name: $figures"
+        exit 1
+    }
+    puts [join $figures "\n"]
+}

@@ -47,8 +47,10 @@ xvco vctrl en_pad cal b0 b1 b2 b3 clk_out clk_div4 vdd 0 ninring_vco
 
 .control
 set num_threads=1
+* trtol and step of the calibration bench's closed loop
+set xtrtol=2
 save v(en_pad) v(rst_n) v(cal) v(done) v(fail) v(b0) v(b1) v(b2) v(b3) v(vctrl)
-tran 20p 2.8u
+tran 40p 2.8u
 set wr_singlescale
 set wr_vecnames
 wrdata calibration.dat v(en_pad) v(rst_n) v(cal) v(done) v(fail) v(b0) v(b1) v(b2) v(b3) v(vctrl)

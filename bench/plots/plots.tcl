@@ -1,5 +1,5 @@
 # usage: tclsh bench/plots/plots.tcl ?-jobs N? ?RUN ...?
-source [file join [file dirname [info script]] .. lib corner_header.tcl]
+source [file join [file dirname [info script]] .. lib runs.tcl]
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set decks [file join $root bench plots]
@@ -22,31 +22,14 @@ set runs {
     startup_tt_27C_1v80 {startup.sp tt_27C_1v80}
 }
 
-# the deck with its corner in place and the cosimulation library by its full path
-proc deck {name temperature supply} {
-    global decks root
-    set handle [open [file join $decks $name]]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[string match {.lib *sky130.lib.spice*} $line]} {
-            set line ".include header.spice"
-        } elseif {[string match {.temp *} $line]} {
-            set line ".temp $temperature"
-        } elseif {[string match {.param vdd=*} $line]} {
-            set line ".param vdd=$supply"
-        } elseif {[string match {*simulation="build/cosim/*} $line]} {
-            set line [string map [list {"build/cosim/} "\"[file join $root build cosim]/"] $line]
-        }
-        lappend lines $line
-    }
-    return [join $lines "\n"]
+# the cosimulation library by its full path
+proc cosim_path {line} {
+    return [string map [list {simulation="build/cosim/} "simulation=\"[file join $::root build cosim]/"] $line]
 }
 
 # a run that ngspice ends with an error, or whose log holds one, fails
-proc problem {folder} {
-    set handle [open [file join $folder run.log]]
+proc problem {folder deck} {
+    set handle [open [file join $folder [file rootname $deck].log]]
     set text [read $handle]
     close $handle
     foreach line [split $text "\n"] {
@@ -58,41 +41,6 @@ proc problem {folder} {
         return "$failures failed measures"
     }
     return ""
-}
-
-set queue {}
-set running 0
-set failed 0
-proc start {} {
-    global queue running jobs
-    while {$running < $jobs && [llength $queue] > 0} {
-        set queue [lassign $queue folder]
-        set pipe [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2>&1}" r]
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list finish $pipe $folder]
-        incr running
-    }
-    if {$running == 0} {
-        set ::done 1
-    }
-}
-proc finish {pipe folder} {
-    global running
-    read $pipe
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status [catch {close $pipe}]
-    set found [problem $folder]
-    if {$status || $found ne ""} {
-        puts stderr "plots: [file tail $folder] failed: $found"
-        incr ::failed
-    } else {
-        puts "plots: [file tail $folder] done"
-    }
-    incr running -1
-    start
 }
 
 set jobs 1
@@ -121,6 +69,7 @@ foreach needed [list [file join $root build extracted ninring_ring.spice] [file 
     }
 }
 
+set queue {}
 foreach name $chosen {
     if {![dict exists $runs $name]} {
         puts stderr "plots: no run $name"
@@ -130,22 +79,10 @@ foreach name $chosen {
     lassign [dict get $corners $corner] devices passives temperature supply
     set folder [file join $out $name]
     file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa"
-    close $handle
-    set handle [open [file join $folder header.spice] w]
-    puts -nonewline $handle [corner_header $kit $devices $passives]
-    close $handle
-    set handle [open [file join $folder run.sp] w]
-    puts $handle [deck $deck $temperature $supply]
-    close $handle
-    lappend queue $folder
+    runs::folder $folder $kit $devices $passives
+    runs::write [file join $folder run.sp] "[runs::deck [file join $decks $deck] $temperature $supply cosim_path]\n"
+    lappend queue $folder run.sp
 }
 
 set ::env(ROOT) $root
-start
-if {$running > 0} {
-    vwait done
-}
-exit [expr {$failed > 0}]
+exit [expr {[runs::run plots $jobs $queue problem] > 0}]

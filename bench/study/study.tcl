@@ -1,6 +1,6 @@
 # usage: tclsh bench/study/study.tcl ?-quick? ?-set NAME=VALUE ...? ?ARRANGEMENT ...?
 source [file join [file dirname [info script]] .. lib measure.tcl]
-source [file join [file dirname [info script]] .. lib corner_header.tcl]
+source [file join [file dirname [info script]] .. lib runs.tcl]
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set study [file join $root bench study]
@@ -31,64 +31,24 @@ set allowance 21.8e-15
 # the deck with its corner, cell and options in place
 proc deck {name cell overrides temperature supply options} {
     global study
-    set handle [open [file join $study $name]]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[string match {.lib *sky130.lib.spice*} $line]} {
-            set line ".include header.spice"
-        } elseif {$cell ne "" && [string match {.include "$ROOT/spice/delay_cell.spice"} $line]} {
-            set line ".include [file join $study $cell]"
-            dict for {parameter value} $overrides {
-                append line "\n.param $parameter=$value"
-            }
-        } elseif {[string match {.temp *} $line]} {
-            set line ".temp $temperature"
-        } elseif {[string match {.param vdd=*} $line]} {
-            set line ".param vdd=$supply"
-        } else {
-            dict for {variable value} $options {
-                if {[string match "let $variable = *" $line]} {
-                    set line "let $variable = $value"
-                }
-            }
-        }
-        lappend lines $line
-    }
-    return [join $lines "\n"]
+    return [runs::deck [file join $study $name] $temperature $supply [list study_line $cell $overrides $options]]
 }
 
-# two ngspice runs at a time, each in its own folder
-set queue {}
-set running 0
-set failed 0
-proc start {} {
-    global queue running jobs
-    while {$running < $jobs && [llength $queue] > 0} {
-        set queue [lassign $queue folder deck]
-        set pipe [open "|sh -c {cd $folder && exec ngspice -b $deck > [file rootname $deck].log 2>&1}" r]
-        fconfigure $pipe -blocking 0
-        fileevent $pipe readable [list finish $pipe $folder $deck]
-        incr running
+proc study_line {cell overrides options line} {
+    global study
+    if {$cell ne "" && [string match {.include "$ROOT/spice/delay_cell.spice"} $line]} {
+        set line ".include [file join $study $cell]"
+        dict for {parameter value} $overrides {
+            append line "\n.param $parameter=$value"
+        }
+        return $line
     }
-    if {$running == 0} {
-        set ::done 1
+    dict for {variable value} $options {
+        if {[string match "let $variable = *" $line]} {
+            return "let $variable = $value"
+        }
     }
-}
-proc finish {pipe folder deck} {
-    global running
-    read $pipe
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe}]} {
-        puts stderr "study: ngspice failed in $folder/$deck"
-        incr ::failed
-    }
-    incr running -1
-    start
+    return $line
 }
 
 set quick 0
@@ -114,6 +74,7 @@ if {[llength $chosen] == 0} {
     set chosen [dict keys $arrangements]
 }
 
+set queue {}
 foreach name $chosen {
     if {![dict exists $arrangements $name]} {
         puts stderr "study: no arrangement $name"
@@ -123,28 +84,18 @@ foreach name $chosen {
     set overrides [dict merge $overrides $sizing]
     foreach {corner devices passives temperature supply} $corners {
         set folder [file join $out $name $corner]
-        file mkdir $folder
-        set handle [open [file join $folder .spiceinit] w]
-        puts $handle "set ngbehavior=hsa"
-        close $handle
-        set handle [open [file join $folder header.spice] w]
-        puts -nonewline $handle [corner_header $kit $devices $passives]
-        close $handle
-        set handle [open [file join $folder study.sp] w]
-        puts $handle [deck ring_study.sp $cell $overrides $temperature $supply \
-            [list quick $quick allowance $allowance]]
-        close $handle
+        runs::folder $folder $kit $devices $passives
+        runs::write [file join $folder study.sp] "[deck ring_study.sp $cell $overrides $temperature $supply \
+            [list quick $quick allowance $allowance]]\n"
         lappend queue $folder study.sp
     }
 }
 set ::env(ROOT) $root
-start
-if {$running > 0} {
-    vwait done
-}
+set failed [runs::run study $jobs $queue ""]
 
 # in-phase starts on the band each corner lands on
 if {!$quick} {
+    set queue {}
     foreach name $chosen {
         lassign [dict get $arrangements $name] cell overrides
         set overrides [dict merge $overrides $sizing]
@@ -157,17 +108,12 @@ if {!$quick} {
                 incr failed
                 continue
             }
-            set handle [open [file join $folder inphase.sp] w]
-            puts $handle [deck ring_inphase.sp $cell $overrides $temperature $supply \
-                [list code [expr {int($band)}]]]
-            close $handle
+            runs::write [file join $folder inphase.sp] "[deck ring_inphase.sp $cell $overrides $temperature \
+                $supply [list code [expr {int($band)}]]]\n"
             lappend queue $folder inphase.sp
         }
     }
-    start
-    if {$running > 0} {
-        vwait done
-    }
+    incr failed [runs::run study $jobs $queue ""]
 }
 
 # lowest bottom plate of an off bank unit, kept cell, fast and hot
@@ -177,14 +123,8 @@ if {!$quick} {
     foreach file {.spiceinit header.spice} {
         file copy -force [file join $out [lindex $chosen 0] ff_85C_1v98 $file] $folder
     }
-    set handle [open [file join $folder plate.sp] w]
-    puts $handle [deck bank_plate.sp {} {} 85 1.98 {}]
-    close $handle
-    lappend queue $folder plate.sp
-    start
-    if {$running > 0} {
-        vwait done
-    }
+    runs::write [file join $folder plate.sp] "[deck bank_plate.sp {} {} 85 1.98 {}]\n"
+    incr failed [runs::run study $jobs [list $folder plate.sp] ""]
 }
 
 exec tclsh [file join $study table.tcl] {*}$chosen >@ stdout 2>@ stderr
