@@ -30,7 +30,9 @@ proc simulate {name text} {
 }
 
 # closed loop
-set text [closed_loop::deck "ninring closed-loop calibration" $files $vco 2.8u]
+# At 20 ps trtol 2 gave the landing and frequency of trtol 1, and with KLU and a 40 ps step the loop
+# takes 0.6 of the CPU time. From trtol 3 up the typical run stopped with a time step too small.
+set text [closed_loop::deck "ninring closed-loop calibration" $files $vco 2.8u {trtol 2}]
 append text [closed_loop::measures $vdd]
 append text ".endc\n"
 if {[catch {closed_loop::outcome [simulate closed_loop $text] $vdd} run]} {

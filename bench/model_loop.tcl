@@ -20,7 +20,9 @@ proc model_vco {card} {
     return "nvco vctrl en_pad cal b0 b1 b2 b3 clk_out clk_div4 vdd 0 vco_card\n$card"
 }
 
-# whole search through the model; a sweep may delay the reference and give the supply as a waveform
+# Whole search through the model; a sweep may delay the reference and give the supply as a waveform.
+# It keeps ngspice's trtol of 1, because at trtol 2 half the runs of ff stopped with a time step too
+# small at a reference edge.
 proc model_loop {name card {reference_delay 5n} {supply "{vdd}"}} {
     global vdd
     set options [dict create osdi [file join $::root build model ninring_vco.osdi] \

@@ -4,10 +4,10 @@ namespace eval closed_loop {
 
 # The search around the analog top, given as text, from power-up to a run after done. The search,
 # its bridges, the buffers and the loads are the same for the transistors and the model. Options:
-# osdi (a compiled model to load), reference_delay, supply (a value or a waveform).
+# osdi (a compiled model to load), reference_delay, supply (a value or a waveform), trtol.
 proc closed_loop::deck {title files vco length {options {}}} {
     variable release_s
-    set options [dict merge {osdi "" reference_delay 5n supply "{vdd}"} $options]
+    set options [dict merge {osdi "" reference_delay 5n supply "{vdd}" trtol ""} $options]
     set text "$title\n"
     foreach file [list [dict get $files header] [dict get $files netlist]] {
         append text ".include \"$file\"\n"
@@ -52,9 +52,10 @@ set num_threads=1
     if {[dict get $options osdi] ne ""} {
         append text "pre_osdi [dict get $options osdi]\n"
     }
-    # ngspice cuts trtol to 1 for any A device, which costs 1.6 times the time points of trtol 2
-    # at the same answer. From trtol 3 up, tt stopped with a time step too small at 1.006 us.
-    append text "set xtrtol=2\n"
+    # ngspice cuts trtol to 1 for any A device unless xtrtol is set
+    if {[dict get $options trtol] ne ""} {
+        append text "set xtrtol=[dict get $options trtol]\n"
+    }
     append text "save v(clk_out) v(done) v(fail) v(b0) v(b1) v(b2) v(b3) v(vctrl) v(cal) i(vdd)\n"
     append text "tran 40p $length\n"
     append text "meas tran vctrl_release find v(vctrl) at=$release_s\n"
