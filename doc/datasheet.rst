@@ -9,8 +9,8 @@ the PLL starts from mid-scale.
 
 The ring core (ninring_ring) is drawn, and every transistor figure in this datasheet is from its extracted
 netlist, with the converter, prescaler, clamp and buffers as schematic with estimated wire loads. The
-figures come from the signoff run at commit 15c5d0e (``signoff run signoff/ninring.toml`` in the CI run on
-a clean clone), unless their line names another run.
+figures come from the release run of commit ef4215e (``signoff run signoff/ninring.toml --release`` on a
+clean clone), unless their line names another run.
 
 Delay cell
 ----------
@@ -115,7 +115,7 @@ temperature. A figure of a mismatch row is the worst of its 20 samples. The ring
 every transistor figure. The sign-off's own table labels these figures "on the schematic", because the
 converter, the prescaler, the clamp and the buffers around the core stay schematic. The runs are:
 
-- A: the signoff run at commit 15c5d0e (``signoff run signoff/ninring.toml`` in the CI run on a clean
+- A: the release run of commit ef4215e (``signoff run signoff/ninring.toml --release`` on a clean
   clone, 8 jobs). The search_code figure at tt and 27 °C comes from the same run's typical calibration,
   which the row itself does not judge.
 
@@ -131,19 +131,19 @@ converter, the prescaler, the clamp and the buffers around the core stay schemat
      - Run
    * - function_tt, frequency after calibration
      - 432 to 528 MHz
-     - 465.2 MHz (band 6)
+     - 487.7 MHz (band 5)
      -
      -
      - A
    * - freq_calibrated, frequency after calibration
      - 432 to 528 MHz
-     - 472.9 / 479.7 MHz
-     - 448.6 / 461.1 MHz
-     - 506.5 / 477.6 MHz
+     - 472.7 / 479.3 MHz
+     - 448.8 / 460.9 MHz
+     - 506.1 / 477.0 MHz
      - A
    * - search_code, chosen band minus ideal band
      - at most 1
-     - 1 at 27 °C, 0 / 0
+     - 0 at 27 °C, 0 / 0
      - 0 / 0
      - 0 / 0
      - A
@@ -161,27 +161,27 @@ converter, the prescaler, the clamp and the buffers around the core stay schemat
      - A
    * - duty, at clk_out
      - 45 to 55%
-     - 50.21 / 50.40%
-     - 50.64 / 50.18%
-     - 50.73 / 50.71%
+     - 50.49 / 50.65%
+     - 51.54 / 49.40%
+     - 50.46 / 50.60%
      - A
    * - tuning_rise, mid-scale to 0.2 V, chosen band and neighbours
      - at least 15%
-     - 15.9 / 11.5%, missed
-     - 17.8 / 11.0%, missed
+     - 15.8 / 11.4%, missed
+     - 17.7 / 11.0%, missed
      - 13.3 / 10.7%, missed
      - A
    * - tuning_fall, mid-scale to 1.0 V, chosen band and neighbours
      - at least 15%
      - 13.6 / 16.9%, missed
-     - 8.1 / 17.8%, missed
+     - 8.2 / 17.8%, missed
      - 12.5 / 12.4%, missed
      - A
    * - band_overlap, least overlap of neighbouring bands
      - at least 0%
-     - 20.1 / 19.8%
+     - 20.1 / 19.7%
      - 17.3 / 21.7%
-     - 17.1 / 14.8%
+     - 17.0 / 14.8%
      - A
    * - start_time, enable to differential oscillation
      - at most 20 ns
@@ -209,9 +209,9 @@ converter, the prescaler, the clamp and the buffers around the core stay schemat
      - A
    * - model_agreement, model against transistors
      - at most 3%
-     - 1.28%
-     - 1.27%
-     - 1.74%
+     - 0.63%
+     - 0.42%
+     - 0.41%
      - A
    * - logic_bench, failures of the search's bench (RTL, Verilator)
      - 0
@@ -269,7 +269,7 @@ converter, the prescaler, the clamp and the buffers around the core stay schemat
      - A
    * - antiphase_lock_temperature, as antiphase_lock without mismatch
      - at most 10°
-     - 0.31 / 0.20°
+     - 0.30 / 0.20°
      - 0.57 / 0.30°
      - 0.23 / 0.14°
      - A
@@ -311,12 +311,12 @@ short. The table gives the tuning bench's frequencies at one third of the supply
 Corner        Temp    Band 0 (MHz)  Band 15 (MHz)  Ideal band  Ideal band at 0.2 V,
                                                                 vdd/3 and 1.0 V (MHz)
 ============  ======  ============  =============  ==========  =====================
-tt_27C_1v80   -40 °C  675.9         333.5          6           546.9, 471.7, 407.2
-tt_27C_1v80   85 °C   642.4         325.5          5           536.6, 480.4, 398.4
-ss_n40C_1v62  -40 °C  447.0         199.2          0           526.4, 447.0, 410.6
-ss_n40C_1v62  85 °C   462.2         211.2          0           513.0, 462.2, 379.7
-ff_85C_1v98   -40 °C  927.9         505.7          15          572.9, 505.7, 442.2
-ff_85C_1v98   85 °C   839.3         467.4          14          529.3, 477.8, 418.6
+tt_27C_1v80   -40 °C  675.7         333.5          6           546.8, 471.7, 407.1
+tt_27C_1v80   85 °C   642.3         325.4          5           536.4, 480.3, 398.3
+ss_n40C_1v62  -40 °C  447.0         199.2          0           526.3, 447.0, 410.5
+ss_n40C_1v62  85 °C   462.1         211.2          0           512.8, 462.1, 379.7
+ff_85C_1v98   -40 °C  927.6         505.6          15          572.7, 505.6, 442.2
+ff_85C_1v98   85 °C   838.9         467.3          14          529.1, 477.8, 418.5
 ============  ======  ============  =============  ==========  =====================
 
 Band 0 spreads 2.08 times between ss_n40C_1v62 at -40 °C and ff_85C_1v98 at -40 °C. The slow extreme
@@ -343,13 +343,13 @@ but not the bench's loads on clk_out and clk_div4.
 ============  ===========  ====  ============  ===
 Corner        Temperature  Band  Power         Run
 ============  ===========  ====  ============  ===
-tt_27C_1v80   27 °C        6     3.39 mW       B
-tt_27C_1v80   -40 °C       6     3.40 mW       B
-tt_27C_1v80   85 °C        5     3.41 mW       B
+tt_27C_1v80   27 °C        5     3.39 mW       A
+tt_27C_1v80   -40 °C       6     3.40 mW       A
+tt_27C_1v80   85 °C        5     3.40 mW       A
 ss_n40C_1v62  -40 °C       0     1.79 mW       A
 ss_n40C_1v62  85 °C        0     1.90 mW       A
-ff_85C_1v98   -40 °C       15    5.83 mW       B
-ff_85C_1v98   85 °C        14    5.64 mW       B
+ff_85C_1v98   -40 °C       15    5.82 mW       A
+ff_85C_1v98   85 °C        14    5.64 mW       A
 ============  ===========  ====  ============  ===
 
 The specification holds power to 4 mW at the typical corner only. At ff_85C_1v98 the ring runs on band 14
@@ -408,14 +408,14 @@ parameters, the cards and how a deck loads them.
 Corner        Model against         Fit residual  Clamp
               transistors
 ============  ====================  ============  ============
-tt_27C_1v80   0.63%                 1.67%         6.17 kohm
+tt_27C_1v80   0.63%                 1.68%         6.17 kohm
 ss_n40C_1v62  0.42%                 1.14%         6.87 kohm
 ff_85C_1v98   0.41%                 0.75%         5.57 kohm
 ============  ====================  ============  ============
 
-The figures come from ``make model-cards`` at commit 7548ceb. With the search in the loop at tt the model
-lands on band 5 and the transistors on band 6, and vctrl at reset release agrees within 1 mV (model_loop
-bench at commit 76acc2f). ``make model-sweep`` runs the search around the model at every corner card,
+The figures come from ``make model-cards`` at commit 191a9ee. With the search in the loop at tt the model
+and the transistors both land on band 5, and vctrl at reset release agrees within 1 mV (model_loop bench
+in ``make model-sweep`` at commit 835a7ef, calibration bench in run A). ``make model-sweep`` runs the search around the model at every corner card,
 band, reference phase and supply step, and records each landing in doc/model_loop_sweep.rst.
 
 Layout

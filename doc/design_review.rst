@@ -248,18 +248,20 @@ drawn core (the converter, prescaler and clamp on their schematics).
      - A band law over all 16 bands and $bound_step, with per-corner cards.
      - model_agreement at every corner, the fit residual printed beside it, and the model bench's run
        with a 1 ns maximum step (step_error_pct, held under 0.5% by a unit test).
-     - Met. 0.63%, 0.42% and 0.41% at tt, ss_n40C_1v62 and ff_85C_1v98, with fit residuals of 1.67,
-       1.14 and 0.75%, and the 1 ns step moves the frequency by under 0.0001% (``make model-cards``
-       at commit 7548ceb, on the extracted core). The cards are kept in model/cards/.
+     - Met. 0.63%, 0.43% and 0.41% at tt, ss_n40C_1v62 and ff_85C_1v98, with fit residuals of 1.68,
+       1.14 and 0.75%, and the 1 ns step moves the frequency by 0.0001% at most (``make model-cards``
+       at commit 191a9ee, on the extracted core). The cards are kept in model/cards/.
    * - R10
      - The model lacks the IP's pins and its supply current.
      - minor
      - The pins of ninring_vco, with the power row's supply current and the enable delay.
      - The model_loop bench, which runs the search around the model and the transistors to reset
        release.
-     - Partly met. At tt the model draws 3.39 mW against the transistors' 3.39 mW and vctrl at reset
-       release agrees within 1 mV, but the model lands on band 5 and the transistors on band 6, both
-       within one band of the ideal (listed in signoff/pending as model_loop_band).
+     - Met. At tt the model draws 3.39 mW against the transistors' 3.39 mW, vctrl at reset release
+       agrees within 1 mV, and both land on band 5, the ideal band (model_loop in ``make model-sweep`` at
+       commit 835a7ef, the calibration bench in the release run of commit ef4215e, both with the closed
+       loop's 40 ps step). With a 20 ps step the transistors landed on band 6, where the count ties
+       (note on CI time on the extracted core).
    * - R11
      - The antiphase bench ran band 8 only, never the bands landed at the corners.
      - serious

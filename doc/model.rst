@@ -100,29 +100,29 @@ One corner of the bench takes about 4.5 CPU-min, nearly all of it in the 57 to 5
 Results
 -------
 
-From ``make model-cards`` at commit 7548ceb. Every transistor figure is on the extracted ring with
+From ``make model-cards`` at commit 191a9ee. Every transistor figure is on the extracted ring with
 the other blocks on their schematics.
 
 ======================  ============  ============  ============
 Figure                  tt_27C_1v80   ss_n40C_1v62  ff_85C_1v98
 ======================  ============  ============  ============
 Chosen band             5             0             14
-Agreement (error_pct)   0.625%        0.423%        0.406%
-Fit residual            1.668%        1.138%        0.754%
+Agreement (error_pct)   0.632%        0.427%        0.408%
+Fit residual            1.675%        1.136%        0.752%
 vt                      0.876 V       0.924 V       0.920 V
 overdrive_half          0.620 V       1.272 V       0.564 V
-start_ns                1.636         2.514         1.245
-supply_current          1.886 mA      1.100 mA      2.848 mA
+start_ns                1.635         2.514         1.245
+supply_current          1.885 mA      1.100 mA      2.847 mA
 clamp_ratio             0.3327        0.3302        0.3340
 clamp_resistance        6.171 kohm    6.867 kohm    5.573 kohm
 clamp_divider           25.94 kohm    27.99 kohm    23.57 kohm
-step_error_pct          0.0000        0.0000        0.0001
+step_error_pct          0.0001        0.0001        0.0001
 ======================  ============  ============  ============
 
 start_ns is timed from en at the analog top, ahead of its en buffer, so it exceeds the startup
 bench's figure, which is timed at the ring, by the buffer's delay. At typical the startup bench gives
 1.400 ns (``signoff sim signoff/ninring.toml startup --corner tt_27C_1v80 --samples 0`` at commit
-963b6b6) against 1.636 ns in the card.
+963b6b6) against 1.635 ns in the card.
 
 At tt_27C_1v80 and ss_n40C_1v62 the residual is largest at an end of the chosen band's sweep (1.05 V
 and 0.15 V), where the pfet's knee is softer than a softplus of 2kT/q, because its source is a feed
@@ -140,36 +140,35 @@ the same deck up to reset release and prints vctrl there from both, since the cl
 from time zero in either.
 
 The table compares the bench at typical (``signoff sim signoff/ninring.toml model_loop --corner
-tt_27C_1v80``, run by ``make model-sweep`` at commit f26c016) with the calibration bench on the
-transistors at the same corner and 27 °C (``signoff sim signoff/ninring.toml calibration --corner
-tt_27C_1v80`` at commit 76acc2f, whose netlists the later commit leaves unchanged).
+tt_27C_1v80``, run by ``make model-sweep`` at commit 835a7ef) with the calibration bench on the
+transistors at the same corner and 27 °C (the release run of commit ef4215e, whose netlists and closed
+loop the later commit leaves unchanged).
 
 =============================  ===========  ===========
 Figure                         Model        Transistors
 =============================  ===========  ===========
-Landed band                    5            6
+Landed band                    5            5
 Ideal band                     5            5
-Frequency after done           490.55 MHz   465.21 MHz
+Frequency after done           490.55 MHz   487.66 MHz
 Reset release to done          1.9313 us    1.9313 us
-Power after done               3.394 mW     3.387 mW
+Power after done               3.394 mW     3.389 mW
 vctrl at reset release         0.5988 V     0.5985 V
-vctrl after done               0.5988 V     0.5979 V
+vctrl after done               0.5988 V     0.5978 V
 =============================  ===========  ===========
 
-The two land one band apart, both within the specification's ideal band or its neighbour. Band 5
-runs about 1.02 times the target and band 6 about 0.97 times, so a window counts 49 edges on band 5
-(one over the target of 48) and 46 or 47 on band 6, depending on where the window falls in the
-clk_div4 period. At 47 the two are equally near and the tie goes to band 6. Which count a window
-sees depends on the phase of clk_div4 at that window, and a 0.5% difference in frequency moves that
-phase by a third of a clk_div4 period before the first window, so the model cannot be expected to
-repeat the transistors' choice in such a tie. The same model on a 20 ps step (commit 76acc2f) landed
-on band 6 at 463.34 MHz. The landing in the sweep below is judged against the ideal band for the
-same reason.
+Both loops take a 40 ps step. Band 5 runs about 1.02 times the target and band 6 about 0.97 times,
+so a window counts 49 edges on band 5 (one over the target of 48) and 46 or 47 on band 6, depending on
+where the window falls in the clk_div4 period. At 47 the two are equally near and the tie goes to
+band 6. Which count a window sees depends on the phase of clk_div4 at that window, and a 0.5%
+difference in frequency moves that phase by a third of a clk_div4 period before the first window.
+With a 20 ps step the transistors landed on band 6 at 465.21 MHz (commit 76acc2f), and so did the
+model (463.34 MHz), so the landing at typical sits on this tie and either band is within one of the
+ideal. The landing in the sweep below is judged against the ideal band for the same reason.
 
-At the other corners the bench (run by ``make model-sweep`` at commit f26c016) lands on band 0 at
-449.71 MHz at ss_n40C_1v62 and on band 14 at 477.83 MHz at ff_85C_1v98, both the chosen bands of the
-model bench there. vctrl at reset release is 0.5349 V against 0.5339 V on the transistors at
-ss_n40C_1v62, and 0.6614 V against 0.6609 V at ff_85C_1v98.
+At the other corners the bench (``make model-sweep`` at commit 835a7ef) lands on band 0 at 449.71 MHz
+at ss_n40C_1v62 and on band 14 at 477.83 MHz at ff_85C_1v98, both the chosen bands of the model bench
+there. vctrl at reset release is 0.5349 V against 0.5339 V on the transistors at ss_n40C_1v62, and
+0.6614 V against 0.6610 V at ff_85C_1v98.
 
 One corner of the bench takes about 1.2 CPU-min: 20 s for the closed loop through the model and 50 s
 for the transistors up to reset release.
