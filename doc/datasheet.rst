@@ -415,7 +415,7 @@ ff_85C_1v98   0.41%                 0.75%         5.57 kohm
 
 The figures come from ``make model-cards`` at commit 191a9ee. With the search in the loop at tt the model
 and the transistors both land on band 5, and vctrl at reset release agrees within 1 mV (model_loop bench
-in ``make model-sweep`` at commit 835a7ef, calibration bench in run A). ``make model-sweep`` runs the search around the model at every corner card,
+in ``make model-sweep`` at commit 50d49c3, calibration bench in run A). ``make model-sweep`` runs the search around the model at every corner card,
 band, reference phase and supply step, and records each landing in doc/model_loop_sweep.rst.
 
 Layout

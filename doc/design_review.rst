@@ -259,7 +259,7 @@ drawn core (the converter, prescaler and clamp on their schematics).
        release.
      - Met. At tt the model draws 3.39 mW against the transistors' 3.39 mW, vctrl at reset release
        agrees within 1 mV, and both land on band 5, the ideal band (model_loop in ``make model-sweep`` at
-       commit 835a7ef, the calibration bench in the release run of commit ef4215e, both with the closed
+       commit 50d49c3, the calibration bench in the release run of commit ef4215e, both with the closed
        loop's 40 ps step). With a 20 ps step the transistors landed on band 6, where the count ties
        (note on CI time on the extracted core).
    * - R11

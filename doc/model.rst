@@ -140,7 +140,7 @@ the same deck up to reset release and prints vctrl there from both, since the cl
 from time zero in either.
 
 The table compares the bench at typical (``signoff sim signoff/ninring.toml model_loop --corner
-tt_27C_1v80``, run by ``make model-sweep`` at commit 835a7ef) with the calibration bench on the
+tt_27C_1v80``, run by ``make model-sweep`` at commit 50d49c3) with the calibration bench on the
 transistors at the same corner and 27 °C (the release run of commit ef4215e, whose netlists and closed
 loop the later commit leaves unchanged).
 
@@ -149,9 +149,9 @@ Figure                         Model        Transistors
 =============================  ===========  ===========
 Landed band                    5            5
 Ideal band                     5            5
-Frequency after done           490.55 MHz   487.66 MHz
+Frequency after done           490.48 MHz   487.66 MHz
 Reset release to done          1.9313 us    1.9313 us
-Power after done               3.394 mW     3.389 mW
+Power after done               3.393 mW     3.389 mW
 vctrl at reset release         0.5988 V     0.5985 V
 vctrl after done               0.5988 V     0.5978 V
 =============================  ===========  ===========
@@ -165,8 +165,8 @@ With a 20 ps step the transistors landed on band 6 at 465.21 MHz (commit 76acc2f
 model (463.34 MHz), so the landing at typical sits on this tie and either band is within one of the
 ideal. The landing in the sweep below is judged against the ideal band for the same reason.
 
-At the other corners the bench (``make model-sweep`` at commit 835a7ef) lands on band 0 at 449.71 MHz
-at ss_n40C_1v62 and on band 14 at 477.83 MHz at ff_85C_1v98, both the chosen bands of the model bench
+At the other corners the bench (``make model-sweep`` at commit 50d49c3) lands on band 0 at 449.64 MHz
+at ss_n40C_1v62 and on band 14 at 477.81 MHz at ff_85C_1v98, both the chosen bands of the model bench
 there. vctrl at reset release is 0.5349 V against 0.5339 V on the transistors at ss_n40C_1v62, and
 0.6614 V against 0.6610 V at ff_85C_1v98.
 

@@ -21,21 +21,21 @@ rst_n ──► │ ninring_search (SAR, 78 cycles) │◄───────�
 ## Results
 
 The table gives the worst figure of each row of the specification over the corners and temperature
-ends that the row runs at, from `signoff run signoff/ninring.toml` at commit 15c5d0e (the CI run on a
-clean clone). Every bench simulates the extracted netlist of the drawn ring core, with the converter,
+ends that the row runs at, from `signoff run signoff/ninring.toml --release` on a clean clone of commit
+ef4215e. Every bench simulates the extracted netlist of the drawn ring core, with the converter,
 prescaler and clamp on their schematics. The sign-off tool calls such figures "on the schematic",
 because not every block in the deck is drawn.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt, frequency after calibration | 432 to 528 MHz | 465.2 MHz (band 6) | tt_27C_1v80 |
-| freq_calibrated | 432 to 528 MHz | 448.6 MHz (band 0); 506.5 MHz at ff_85C_1v98, -40 °C (band 15) | ss_n40C_1v62, -40 °C |
+| function_tt, frequency after calibration | 432 to 528 MHz | 487.7 MHz (band 5) | tt_27C_1v80 |
+| freq_calibrated | 432 to 528 MHz | 448.8 MHz (band 0); 506.1 MHz at ff_85C_1v98, -40 °C (band 15) | ss_n40C_1v62, -40 °C |
 | search_code | at most 1 | 0 | every corner |
 | search_time | at most 2 us | 1.931 us | every corner |
 | power, transistor circuit | at most 4 mW | 3.39 mW | tt_27C_1v80 |
-| duty | 45 to 55% | 50.73% | ff_85C_1v98, -40 °C |
+| duty | 45 to 55% | 51.54% | ss_n40C_1v62, -40 °C |
 | tuning_rise | at least 15% | 10.7%, missed | ff_85C_1v98, 85 °C |
-| tuning_fall | at least 15% | 8.1%, missed | ss_n40C_1v62, -40 °C |
+| tuning_fall | at least 15% | 8.2%, missed | ss_n40C_1v62, -40 °C |
 | band_overlap | at least 0% | 14.8% | ff_85C_1v98, 85 °C |
 | start_time | at most 20 ns | 2.10 ns | ss_n40C_1v62 |
 | start_phase | at most 10° | 0.53° | ff_85C_1v98 |
@@ -82,8 +82,8 @@ its schematic in LVS and is extracted for capacitance. Its own configuration, si
 ## Control gain
 
 The control gain is negative: frequency falls as vctrl rises. Band 6 at tt_27C_1v80 and -40 °C runs at
-546.9, 471.7 and 407.2 MHz at vctrl of 0.2 V, vdd/3 and 1.0 V on the extracted core (the tuning bench,
-`signoff run` at commit 15c5d0e). Each half's tuning pfet passes charge from a feed node, which a small inverter drives from the
+546.8, 471.7 and 407.1 MHz at vctrl of 0.2 V, vdd/3 and 1.0 V on the extracted core (the tuning bench,
+release run of commit ef4215e). Each half's tuning pfet passes charge from a feed node, which a small inverter drives from the
 half's own input, through the series load capacitor into the output, and a lower vctrl lets more through.
 The tuning branch carries DC while the coupling nfet is still on, about 34 uA a half at tt and
 mid-scale, which the ring's power includes.
