@@ -102,9 +102,9 @@ Total to done                                                     78 (1.95 us)
 .. figure:: calibration.png
 
    Closed-loop calibration of the extracted core at tt_27C_1v80, with the search in the loop through
-   d_cosim. The trials are bands 8, 4, 6 and 5, band 6 is chosen and done rises 1.93 us after the release
+   d_cosim. The trials are bands 8, 4, 6 and 5, band 5 is chosen and done rises 1.93 us after the release
    of rst_n. vctrl starts from the filter's operating point before cal first rises. Made by ``make plots``
-   (bench/plots/calibration.sp) on a clean clone of commit 0686ea7.
+   (bench/plots/calibration.sp) at commit 50d49c3.
 
 Characteristics
 ---------------
