@@ -76,7 +76,11 @@ Findings of the first review
        0.5 us, a per-bench CPU table.
      - The typical closed-loop run is timed (README, per-bench table).
      - One calibration run takes 4.7 CPU-min at tt (three runs in 14.1 CPU-min, ``signoff sim`` at
-       commit 945bd35), under the 12 min budget. The whole sign-off takes 91 CPU-min.
+       commit 945bd35), under the 12 min budget. The whole sign-off takes 91 CPU-min. On the extracted
+       core CI took 43.6 min at commit 15c5d0e. KLU, device bypass, trtol 2 and a 40 ps step in the
+       calibration's closed loop, a 20 ps tuning step and forced bands from the landed band and its
+       neighbours brought it to 29.2 min and about 178 CPU-min (``bash .ci/run`` on a clean clone of
+       commit 1f03209, note on CI time on the extracted core).
    * - DR7
      - A dead or late ring still raised done, and the count could be unknown after reset.
      - minor

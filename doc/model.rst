@@ -170,8 +170,8 @@ at ss_n40C_1v62 and on band 14 at 477.81 MHz at ff_85C_1v98, both the chosen ban
 there. vctrl at reset release is 0.5349 V against 0.5339 V on the transistors at ss_n40C_1v62, and
 0.6614 V against 0.6610 V at ff_85C_1v98.
 
-One corner of the bench takes about 1.2 CPU-min: 20 s for the closed loop through the model and 50 s
-for the transistors up to reset release.
+One corner of the bench takes about 1 CPU-min: 16 s for the closed loop through the model and 39 s
+for the transistors up to reset release (``signoff sim`` at tt, commit 1f03209).
 
 ``make model-sweep`` runs the same loop through the model, outside CI, with each corner's card, with
 the card scaled so that each band in turn is ideal, with the reference delayed and with supply steps.

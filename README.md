@@ -112,27 +112,31 @@ spice/ring.spice. The block decks in bench/blocks/ run from their own folder.
 
 ## Simulation time
 
-CPU time of each bench on this machine, one thread per ngspice run. The whole of CI (`bash .ci/run` on a
-clean clone at commit 15c5d0e, 8 jobs, both configurations, five planted faults and the unit tests) took
-274 CPU-min and 43.6 min of wall time, against the 30 minutes that CI aims at. Of that, the rows of the
-whole circuit took 32.6 min and its planted faults 10.2 min. The seven calibration runs on the extracted
-core set the pace, because each closed loop takes about 20 min of wall time while every core is busy.
+The whole of CI (`bash .ci/run` on a clean clone at commit 1f03209 with an empty HOME, 8 jobs, both
+configurations, five planted faults and the unit tests) took 29.2 min of wall time and about 178 CPU-min.
+The rows of the whole circuit took 20.8 min and its planted faults 7.6 min, where the model fault runs the
+model bench at three corners with two jobs. Every deck takes the KLU solver and device bypass, and the
+calibration's closed loop runs at trtol 2 with a 40 ps step (note on CI time on the extracted core).
 
-| Bench | Runs in the sign-off | CPU per run | Measured by |
-|---|---|---|---|
-| calibration, closed loop and forced bands | 7 | about 8 min | `signoff sim` at ss_n40C_1v62, extracted core, commit 1e0ce5a |
-| tuning, 48 short runs | 6 | 2 min | `signoff sim` at tt, ss and ff |
-| startup | 3, and 20 mismatch samples at each corner | 6 s | `signoff sim` at tt, ss and ff |
-| antiphase, ideal band found by forced codes, then its band and neighbours at 0.2 and 1.0 V | 20 mismatch samples at each corner, and both temperature ends | 43 to 65 s | `signoff sim` at tt, ss and ff, commit 2c11ce8 |
-| idle, 1 s with en low | 3 | 4 to 35 s | `signoff sim` at tt, ss and ff, commit 2c11ce8 |
-| noise | 3 | 0.5 to 2 min | `signoff sim` at tt, ss and ff |
-| pushing | 3 | 0.3 min | `signoff sim` at tt |
-| model, all 16 bands at 0.2, 0.6 and 1.0 V and the chosen band at six more | 3 | about 4.5 min | `make model-cards`, commit 7548ceb |
-| model_loop, the search around the model and the transistors to reset release | 3 | about 1.2 min | `signoff sim` at tt, commit 7548ceb |
-| logic | 1 | 0.3 min | `signoff sim` |
-| flow | 1 | 2.5 min | `signoff sim` |
+CPU time of each bench, one thread per ngspice run, from the file times of that CI run while eight runs
+shared the machine:
 
-On the extracted core the three calibration runs of ss_n40C_1v62 took 24 CPU-min in all (commit 1e0ce5a). The typical run took about 21 min of wall time on a machine that was running other benches beside CI, which is why its bench allows 45 min.
+| Bench | Runs in the sign-off | CPU per run |
+|---|---|---|
+| calibration, closed loop and forced bands | 7 | 4.7 min, 6.2 min at most |
+| tuning, 48 short runs | 6 | 2.1 min |
+| startup | 3, and 20 mismatch samples at each corner | 8 s |
+| antiphase, ideal band found by forced codes, then its band and neighbours at 0.2 and 1.0 V | 20 mismatch samples at each corner, and both temperature ends | 77 s, 100 s at most |
+| idle, 1 s with en low | 3 | 4 to 35 s |
+| noise | 3 | 1.2 min, 1.6 min at most |
+| pushing | 3 | 0.8 min |
+| model, all 16 bands at 0.2, 0.6 and 1.0 V and the chosen band at six more | 3 | 3.8 min |
+| logic | 1 | 0.2 min |
+| flow | 1 | 2.6 min |
+
+The model_loop bench, which no row uses, takes about 1 min at one corner (`signoff sim` at tt, commit
+1f03209), 16 s for the closed loop through the model and 39 s for the transistors up to reset release. The calibration bench allows 45 min, because a closed loop once took 21 min of wall time on a
+machine that was running other benches beside CI.
 
 ## Layout of the repository
 
