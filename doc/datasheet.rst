@@ -460,8 +460,8 @@ within 0.2 fF.
 
 The core has no DRC error (``signoff run signoff/ring.toml --only drc``) and matches its schematic
 (``--only lvs``, 154 devices and 57 nets, area figure 13,691 um²), both at commit e048103, whose layout is
-that of commit 2c806c7. The drawn core's whole configuration passes ``signoff run --release`` at commit
-d415ebb, whose layout is the same.
+that of commit 2c806c7. The drawn core's whole configuration passes ``signoff run --release`` at commits
+d415ebb and 4aa0c3a, whose layout is the same.
 
 Limitations
 -----------

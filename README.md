@@ -62,7 +62,7 @@ land just below the 432 MHz edge. Open items, with their best figures, are liste
 
 The drawn core (layout/ninring_ring.tcl, 93.7 by 146.1 um) is clean in Magic and KLayout DRC, matches
 its schematic in LVS and is extracted for capacitance. Its own configuration, signoff/ring.toml, passes
-`signoff run --release` at commit d415ebb, with its start-up row and its planted layout fault.
+`signoff run --release` on a clean clone of commit 4aa0c3a, with its start-up row and its planted layout fault.
 
 ![Drawn core](doc/layout.png)
 
