@@ -46,13 +46,8 @@ proc forced {codes} {
     global vdd header netlist vco
     set half [expr {$vdd / 2.0}]
     set text "ninring forced bands\n.include \"$header\"\n.include \"$netlist\"\n"
+    append text [closed_loop::loads]
     append text [string map [list @BANDS@ [measure::band_sources] @VCO@ $vco] {
-vdd vdd 0 {vdd}
-vbench vdd_bench 0 {vdd}
-xfilter vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xclkload clk_out 0 0 vdd_bench vdd_bench clk_load sky130_fd_sc_hd__clkbuf_4
-xdivload clk_div4 0 0 vdd_bench vdd_bench div_clock sky130_fd_sc_hd__clkbuf_1
-
 .param bit0=0 bit1=0 bit2=0 bit3=0
 vcal cal_source 0 {vdd}
 rcal cal_source cal 50

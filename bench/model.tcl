@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib closed_loop.tcl]
 source [file join [file dirname [info script]] .. model fit.tcl]
 source [file join [file dirname [info script]] .. model card.tcl]
 
@@ -52,14 +53,9 @@ proc transistor_deck {title} {
     append text ".include \"[file join $root spice vco.spice]\"\n"
     append text {
 .param bit0=0 bit1=0 bit2=0 bit3=0 control=0.6 enable_time=0.5n
-vdd vdd 0 {vdd}
-vbench vdd_bench 0 {vdd}
-
-* loop filter stand-in and output loads
-xfilter vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xclkload clk_out 0 0 vdd_bench vdd_bench clk_load sky130_fd_sc_hd__clkbuf_4
-xdivload clk_div4 0 0 vdd_bench vdd_bench div_clock sky130_fd_sc_hd__clkbuf_1
-
+}
+    append text [closed_loop::loads]
+    append text {
 * inputs through 50 ohm, clamp off
 vcontrol control_source 0 {control}
 rcontrol control_source vctrl 50

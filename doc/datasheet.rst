@@ -117,7 +117,9 @@ converter, the prescaler, the clamp and the buffers around the core stay schemat
 
 - A: the release run of commit ef4215e (``signoff run signoff/ninring.toml --release`` on a clean
   clone, 8 jobs). The search_code figure at tt and 27 °C comes from the same run's typical calibration,
-  which the row itself does not judge.
+  which the row itself does not judge. The run had no device bypass, which the benches have taken
+  since. Bypass moves the start-up and antiphase figures at ss_n40C_1v62 by up to 0.25° and the others
+  by far less.
 
 .. list-table::
    :header-rows: 1

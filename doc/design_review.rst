@@ -60,7 +60,9 @@ Findings of the first review
      - The tuning bench at every corner and temperature end, and by hand at 27 °C (``make tuning-typical``).
      - At tt and 27 °C the rise is 17.8% and the fall 20.6% (band 7 and its neighbours,
        ``make tuning-typical`` at commit d379a23), so the rise misses the 20% target. tuning_fall fails at ss_n40C_1v62, -40 °C
-       (7.4%) and at ff_85C_1v98, 85 °C (14.6%). Listed in signoff/pending.
+       (7.4%) and at ff_85C_1v98, 85 °C (14.6%). Listed in signoff/pending. With the kept cell the
+       schematic gives 14.6% rise and 16.5% fall at tt and 27 °C (band 11, ``make tuning-typical`` at
+       commit 03279f7).
    * - DR5
      - The model's fit points lay outside the live tuning window.
      - serious

@@ -2,6 +2,20 @@ namespace eval closed_loop {
     variable release_s 0.5e-6
 }
 
+# supplies of the IP and of the bench's buffers, the loop filter and the output loads, as every
+# bench of the analog top has them
+proc closed_loop::loads {{supply "{vdd}"}} {
+    return [string map [list @SUPPLY@ $supply] {
+vdd vdd 0 @SUPPLY@
+vbench vdd_bench 0 @SUPPLY@
+
+* loop filter stand-in and output loads
+xfilter vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xclkload clk_out 0 0 vdd_bench vdd_bench clk_load sky130_fd_sc_hd__clkbuf_4
+xdivload clk_div4 0 0 vdd_bench vdd_bench div_clock sky130_fd_sc_hd__clkbuf_1
+}]
+}
+
 # The search around the analog top, given as text, from power-up to a run after done. The search,
 # its bridges, the buffers and the loads are the same for the transistors and the model. Options:
 # osdi (a compiled model to load), reference_delay, supply (a value or a waveform), trtol.
@@ -12,16 +26,10 @@ proc closed_loop::deck {title files vco length {options {}}} {
     foreach file [list [dict get $files header] [dict get $files netlist]] {
         append text ".include \"$file\"\n"
     }
-    append text [string map [list @COSIM@ [dict get $files cosim] @VCO@ $vco @RELEASE@ $release_s \
+    append text [string map [list @LOADS@ [loads [dict get $options supply]] \
+            @COSIM@ [dict get $files cosim] @VCO@ $vco @RELEASE@ $release_s \
             @DELAY@ [dict get $options reference_delay] @SUPPLY@ [dict get $options supply]] {
-vdd vdd 0 @SUPPLY@
-vbench vdd_bench 0 @SUPPLY@
-
-* loop filter stand-in and output loads
-xfilter vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xclkload clk_out 0 0 vdd_bench vdd_bench clk_load sky130_fd_sc_hd__clkbuf_4
-xdivload clk_div4 0 0 vdd_bench vdd_bench div_clock sky130_fd_sc_hd__clkbuf_1
-
+@LOADS@
 * reference, reset and enable through 50 ohm with 100 ps edges
 vref ref_source 0 pulse(0 {vdd} @DELAY@ 100p 100p 12.4n 25n)
 rref ref_source ref_pad 50

@@ -132,9 +132,9 @@ new steps but without bypass, took 32 min for its rows and 8.6 min for its fault
 ``make model-sweep`` ran three more simulations beside it for most of the rows.
 
 With bypass as well, ``bash .ci/run`` on a clean clone of commit 1f03209 with an empty HOME
-took 29.2 min of wall time and about 178 CPU-min, against 43.6 min and 274 CPU-min at commit
-15c5d0e. The rows took 20.8 min and the faults 7.6 min, of which the model fault, three model
-benches on two jobs, is the longest.
+took 29.2 min of wall time and about 178 CPU-min (the machine's user time over the run),
+against 43.6 min and 274 CPU-min at commit 15c5d0e. The rows took 20.8 min and the faults
+7.6 min, of which the model fault, three model benches on two jobs, is the longest.
 
 ===========  =====  ============
 Bench        Runs   Wall, summed

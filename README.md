@@ -24,7 +24,9 @@ The table gives the worst figure of each row of the specification over the corne
 ends that the row runs at, from `signoff run signoff/ninring.toml --release` on a clean clone of commit
 ef4215e. Every bench simulates the extracted netlist of the drawn ring core, with the converter,
 prescaler and clamp on their schematics. The sign-off tool calls such figures "on the schematic",
-because not every block in the deck is drawn.
+because not every block in the deck is drawn. That run had no device bypass, which the benches have
+taken since. Bypass moves the start-up and antiphase figures at ss_n40C_1v62 by up to 0.25° and the
+others by far less (note on CI time on the extracted core).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -113,15 +115,15 @@ spice/ring.spice. The block decks in bench/blocks/ run from their own folder.
 ## Simulation time
 
 The whole of CI (`bash .ci/run` on a clean clone at commit 1f03209 with an empty HOME, 8 jobs, both
-configurations, five planted faults and the unit tests) took 29.2 min of wall time and about 178 CPU-min.
+configurations, five planted faults and the unit tests) took 29.2 min of wall time and about 178 CPU-min (the machine's user time over the run).
 The rows of the whole circuit took 20.8 min and its planted faults 7.6 min, where the model fault runs the
 model bench at three corners with two jobs. Every deck takes the KLU solver and device bypass, and the
 calibration's closed loop runs at trtol 2 with a 40 ps step (note on CI time on the extracted core).
 
-CPU time of each bench, one thread per ngspice run, from the file times of that CI run while eight runs
-shared the machine:
+Wall time of each bench's runs, one thread per ngspice run, from the file times of that CI run while eight
+runs shared the eight cores, so close to each run's CPU time:
 
-| Bench | Runs in the sign-off | CPU per run |
+| Bench | Runs in the sign-off | Time per run |
 |---|---|---|
 | calibration, closed loop and forced bands | 7 | 4.7 min, 6.2 min at most |
 | tuning, 48 short runs | 6 | 2.1 min |
@@ -135,8 +137,9 @@ shared the machine:
 | flow | 1 | 2.6 min |
 
 The model_loop bench, which no row uses, takes about 1 min at one corner (`signoff sim` at tt, commit
-1f03209), 16 s for the closed loop through the model and 39 s for the transistors up to reset release. The calibration bench allows 45 min, because a closed loop once took 21 min of wall time on a
-machine that was running other benches beside CI.
+1f03209), 16 s for the closed loop through the model and 39 s for the transistors up to reset release.
+The calibration bench allows 45 min, because a closed loop once took 21 min of wall time on a machine
+that was running other benches beside CI.
 
 ## Layout of the repository
 
